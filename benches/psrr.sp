@@ -1,0 +1,50 @@
+* dumsd2 first-integrator PSRR testbench
+.include ../spice/integrator1.sp
+.include ../spice/integrator2.sp
+
+.param vdd=1.0 vrefp=0.8 vrefn=0.3
+.param tclk=15.625u vcmin=0.55 ripple=0
+
+* supply with its ripple, references and clock
+vsup vdds 0 pwl(0 0 10u {vdd})
+vrip vdd1 vdds sin(0 {ripple} 1k)
+rsup vdd1 vdd 1
+vrp vrps 0 {vrefp}
+rrp vrps vrefp 1k
+vrn vrns 0 {vrefn}
+rrn vrns vrefn 1k
+xcdd vdd 0 cap_cmim w=81.6u l=81.6u
+xcrp vrefp 0 cap_cmim w=81.6u l=81.6u
+xcrn vrefn 0 cap_cmim w=81.6u l=81.6u
+vclk clks 0 pulse(0 {vdd} 0 5n 5n {tclk/2-5n} {tclk})
+rclk clks clk 50
+
+* zero input, DAC toggled each cycle in the middle of phi1
+vip vips 0 {vcmin}
+rip vips inp 10k
+vin vins 0 {vcmin}
+rin vins inn 10k
+vd ds 0 pulse(0 {vdd} {tclk/4} 5n 5n {tclk-5n} {2*tclk})
+rd ds d 1k
+vdb dbs 0 pulse({vdd} 0 {tclk/4} 5n 5n {tclk-5n} {2*tclk})
+rdb dbs d_b 1k
+
+xbias vdd 0 ibias1 ibias2 vbref vrefp vrefn vcm vcmo bias
+xclk clk ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 d d_b dp dp_b dn dn_b vdd 0 clockgen
+xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1 ph1_b ph1d ph1d_b
++ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd 0 integrator1
+xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmo vbref ibias2 ph1 ph1_b ph1d ph1d_b
++ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd 0 integrator2
+
+* clean run, then the same mismatch draw with 10 mV of ripple
+.control
+save v1p v1n
+set filetype=binary
+tran 0.2u 1.5m 0 0.2u uic
+write psrr_clean.raw v1p v1n
+alterparam ripple=10m
+reset
+tran 0.2u 1.5m 0 0.2u uic
+write psrr_ripple.raw v1p v1n
+.endc
+.end

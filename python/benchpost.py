@@ -1,0 +1,82 @@
+"""Figures of the sine, psrr and startup decks, from the raw files that they write."""
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import benchrun  # noqa: E402
+import bitstream  # noqa: E402
+import clocking  # noqa: E402
+import psrr  # noqa: E402
+import settling  # noqa: E402
+import sinefit  # noqa: E402
+
+CLOCK_PERIOD = benchrun.CLOCK_PERIOD
+WARMUP_CYCLES = benchrun.WARMUP_CYCLES
+SINE_FREQUENCY = 500.0
+SINE_AMPLITUDE = 0.125
+PSRR_WINDOW_CYCLES = 64
+RIPPLE = 10e-3
+
+
+def post_sine(folder):
+    vdd, vrefp, vrefn = (float(benchrun.setting(name)) for name in ("VDD", "VREFP", "VREFN"))
+    waves = benchrun.vectors(folder / "sine.raw")
+    cycles = WARMUP_CYCLES + benchrun.WINDOW_CYCLES
+    bits = bitstream.sample_bits(waves["time"], waves["d"], benchrun.bit_times(cycles), vdd / 2)[WARMUP_CYCLES:]
+    amplitude, _, offset = sinefit.hann_fit(bits, SINE_FREQUENCY, 1 / CLOCK_PERIOD, start=WARMUP_CYCLES * CLOCK_PERIOD)
+    v1, v1_cm, v2 = benchrun.window_start(waves)
+    print(f"v1_start = {v1:.6g}")
+    print(f"v1_cm_start = {v1_cm:.6g}")
+    print(f"v2_start = {v2:.6g}")
+    print(f"bit_density = {bitstream.density(bits):.6g}")
+    print(f"fit_amplitude = {amplitude:.6g}")
+    print(f"fit_offset = {offset:.6g}")
+    print(f"amplitude_error = {sinefit.amplitude_error(amplitude, SINE_AMPLITUDE, vrefp, vrefn):.6g}")
+
+
+def post_psrr(folder):
+    instants = clocking.phase2_ends(PSRR_WINDOW_CYCLES, CLOCK_PERIOD, first=WARMUP_CYCLES)
+    records = []
+    for name in ("psrr_clean", "psrr_ripple"):
+        waves = benchrun.vectors(folder / f"{name}.raw", prefix="")
+        records.append(bitstream.sample(waves["time"], waves["v1p"] - waves["v1n"], instants))
+    clean, ripple = records
+    print(f"v1_drift = {clean[-1] - clean[0]:.6g}")
+    print(f"ripple_out_uv = {psrr.ripple_amplitude(ripple, clean, 1e3, 1 / CLOCK_PERIOD) * 1e6:.6g}")
+    print(f"psrr_db = {psrr.psrr_db(ripple, clean, RIPPLE, 1e3, 1 / CLOCK_PERIOD):.6g}")
+
+
+def post_startup(folder):
+    waves = benchrun.vectors(folder / "startup.raw")
+    cycles = int(round(waves["time"][-1] / CLOCK_PERIOD))
+    instants = clocking.phase1_middles(cycles, CLOCK_PERIOD)
+    current_name = next((name for name in waves if name.endswith("[ids]")), None)
+    if current_name is None:
+        raise SystemExit("benchpost: startup.raw holds no bias current")
+    current = np.abs(bitstream.sample(waves["time"], waves[current_name], instants))
+    settled = {"bias": settling.settled_from(instants, current, 0.05 * current[-1])}
+    for name, first, second in (("cm1", "v1p", "v1n"), ("cm2", "v2p", "v2n")):
+        common = bitstream.sample(waves["time"], (waves[first] + waves[second]) / 2, instants)
+        settled[name] = settling.settled_from(instants, common, 0.02)
+    _, latest = settling.slowest(settled)
+    ramp_end = 10e-6
+    print(f"bias_final_ua = {current[-1] * 1e6:.6g}")
+    print(f"bias_settled_us = {(settled['bias'] - ramp_end) * 1e6:.6g}")
+    print(f"cm1_settled_us = {(settled['cm1'] - ramp_end) * 1e6:.6g}")
+    print(f"cm2_settled_us = {(settled['cm2'] - ramp_end) * 1e6:.6g}")
+    print(f"time_us = {(latest - ramp_end) * 1e6:.6g}")
+
+
+def main():
+    posts = {"sine": post_sine, "psrr": post_psrr, "startup": post_startup}
+    if len(sys.argv) != 2 or sys.argv[1] not in posts:
+        raise SystemExit(f"usage: benchpost.py {'|'.join(posts)}")
+    posts[sys.argv[1]](pathlib.Path(benchrun.setting("DIR")))
+
+
+if __name__ == "__main__":
+    main()
