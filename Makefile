@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim test pytest signoff clean
+.PHONY: all build sim test pytest signoff plots clean
 
 all: build
 
@@ -24,6 +24,11 @@ signoff: build
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# regenerate the datasheet plot of doc/
+plots: build
+	signoff sim signoff/dumsd2.toml ron --corner slow_cold --out build/plots_ron
+	$(PYTHON) python/plots.py build/plots_ron/spec/ron/slow_cold/ron.raw doc
 
 clean:
 	rm -rf build

@@ -1,150 +1,6 @@
 CMFB loop gain in the integrator networks
-.subckt integrator1_open inp inn outp outn vrefp vrefn vcm vcmo vbref ibias
-+ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
-+ gn gp xn xp cmo cmfb
-
-* input sampling, bottom-plate phase
-xsip inp ap ph1d ph1d_b boost1 vdd vss bootswitch
-xsin inn an ph1d ph1d_b boost1 vdd vss bootswitch
-
-* reference switches
-xrpp ap dp_b vrefp vdd sg13_lv_pmos w=2u l=0.13u $ Vsg 0.8 V, settles Cs1 in a few ns
-xrpn ap dn vrefn vss sg13_lv_nmos w=2u l=0.13u $ Vgs only vdd - 0.3 V at slow_cold
-xrnp an dn_b vrefp vdd sg13_lv_pmos w=2u l=0.13u $ mirror of xrpp
-xrnn an dp vrefn vss sg13_lv_nmos w=2u l=0.13u $ mirror of xrpn
-
-* sampling capacitors, 4 units of 250 fF a side, top plate on the summing side
-xcsp1 sp ap cap_cmim w=12.85u l=12.85u $ unit of Cs1, kT/C sets 1 pF a side
-xcsp2 sp ap cap_cmim w=12.85u l=12.85u $ unit of Cs1
-xcsp3 sp ap cap_cmim w=12.85u l=12.85u $ unit of Cs1
-xcsp4 sp ap cap_cmim w=12.85u l=12.85u $ unit of Cs1
-xcsn1 sn an cap_cmim w=12.85u l=12.85u $ unit of Cs1
-xcsn2 sn an cap_cmim w=12.85u l=12.85u $ unit of Cs1
-xcsn3 sn an cap_cmim w=12.85u l=12.85u $ unit of Cs1
-xcsn4 sn an cap_cmim w=12.85u l=12.85u $ unit of Cs1
-
-* summing-plate switches at the common-mode level
-xgd1 vcm gcm1 ph1 ph1_b boost1 vdd vss gatedrive
-xgd2 vcm gcm2 ph2 ph2_b boost2 vdd vss gatedrive
-xs2p sp gcm1 vcm vss sg13_lv_nmos w=1u l=0.13u $ Vgs = vdd, a few kOhm
-xs2n sn gcm1 vcm vss sg13_lv_nmos w=1u l=0.13u $ same
-xs4p sp gcm2 xp vss sg13_lv_nmos w=1u l=0.13u $ Vgs = vdd at the virtual ground
-xs4n sn gcm2 xn vss sg13_lv_nmos w=1u l=0.13u $ same
-
-* integrating capacitors, 16 units of 250 fF a side
-xcip1 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1, a1 = Cs1/Ci1 = 1/4
-xcip2 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip3 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip4 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip5 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip6 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip7 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip8 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip9 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip10 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip11 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip12 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip13 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip14 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip15 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcip16 xp outp cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin1 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin2 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin3 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin4 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin5 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin6 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin7 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin8 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin9 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin10 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin11 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin12 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin13 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin14 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin15 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-xcin16 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
-
-* amplifier and common-mode loop
-xota gn gp outp outn cmo ibias vdd vss ota
-xcm outp outn cmfb vcmo vbref ph1 ph1_b ph2 ph2_b boost1 boost2 vdd vss cmfb
-
-* estimated wire and bottom-plate loads
-xwap ap vss cparasitic c=100f
-xwan an vss cparasitic c=100f
-xwsp sp vss cparasitic c=5f
-xwsn sn vss cparasitic c=5f
-xwxp xp vss cparasitic c=10f
-xwxn xn vss cparasitic c=10f
-xwop outp vss cparasitic c=400f
-xwon outn vss cparasitic c=400f
-.ends integrator1_open
-
-.subckt integrator2_open inp inn outp outn vrefp vrefn vcm vcmo vbref ibias
-+ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
-+ gn gp xn xp cmo cmfb
-
-* sampling of v1, bottom-plate phase
-xsip inp tp ph1d ph1d_b boost1 vdd vss bootswitch
-xsin inn tn ph1d ph1d_b boost1 vdd vss bootswitch
-
-* common-mode level drivers
-xgd1 vcm gcm1 ph1 ph1_b boost1 vdd vss gatedrive
-xgd2 vcm gcm2 ph2 ph2_b boost2 vdd vss gatedrive
-xgd3 vcmo gcmo ph2d ph2d_b boost2 vdd vss gatedrive
-
-* Cs2 input plate to VCMO in phi2
-xs3p tp gcmo vcmo vss sg13_lv_nmos w=0.5u l=0.13u $ 0.4 pF settles in ns
-xs3n tn gcmo vcmo vss sg13_lv_nmos w=0.5u l=0.13u $ same
-
-* DAC plate at VCM in phi1, at a reference in phi2
-xs5p dap gcm1 vcm vss sg13_lv_nmos w=0.5u l=0.13u $ 0.2 pF
-xs5n dan gcm1 vcm vss sg13_lv_nmos w=0.5u l=0.13u $ same
-xrpp dap dp_b vrefp vdd sg13_lv_pmos w=1u l=0.13u $ Vsg 0.8 V into 0.2 pF
-xrpn dap dn vrefn vss sg13_lv_nmos w=1u l=0.13u $ Vgs vdd - 0.3 V
-xrnp dan dn_b vrefp vdd sg13_lv_pmos w=1u l=0.13u $ mirror of xrpp
-xrnn dan dp vrefn vss sg13_lv_nmos w=1u l=0.13u $ mirror of xrpn
-
-* Cs2 (2 units) and Cd2 (1 unit) of 200 fF, top plate on the summing side
-xcsp1 bp tp cap_cmim w=11.5u l=11.5u $ unit of Cs2, a2 = Cs2/Ci2 = 1/2
-xcsp2 bp tp cap_cmim w=11.5u l=11.5u $ unit of Cs2
-xcsn1 bn tn cap_cmim w=11.5u l=11.5u $ unit of Cs2
-xcsn2 bn tn cap_cmim w=11.5u l=11.5u $ unit of Cs2
-xcdp bp dap cap_cmim w=11.5u l=11.5u $ Cd2, b2 = Cd2/Ci2 = 1/4
-xcdn bn dan cap_cmim w=11.5u l=11.5u $ Cd2
-
-* summing-plate switches
-xs2p bp gcm1 vcm vss sg13_lv_nmos w=0.5u l=0.13u $ Vgs = vdd
-xs2n bn gcm1 vcm vss sg13_lv_nmos w=0.5u l=0.13u $ same
-xs4p bp gcm2 xp vss sg13_lv_nmos w=0.5u l=0.13u $ Vgs = vdd at the virtual ground
-xs4n bn gcm2 xn vss sg13_lv_nmos w=0.5u l=0.13u $ same
-
-* integrating capacitors, 4 units of 200 fF a side
-xcip1 xp outp cap_cmim w=11.5u l=11.5u $ unit of Ci2
-xcip2 xp outp cap_cmim w=11.5u l=11.5u $ unit of Ci2
-xcip3 xp outp cap_cmim w=11.5u l=11.5u $ unit of Ci2
-xcip4 xp outp cap_cmim w=11.5u l=11.5u $ unit of Ci2
-xcin1 xn outn cap_cmim w=11.5u l=11.5u $ unit of Ci2
-xcin2 xn outn cap_cmim w=11.5u l=11.5u $ unit of Ci2
-xcin3 xn outn cap_cmim w=11.5u l=11.5u $ unit of Ci2
-xcin4 xn outn cap_cmim w=11.5u l=11.5u $ unit of Ci2
-
-* amplifier and common-mode loop
-xota gn gp outp outn cmo ibias vdd vss ota
-xcm outp outn cmfb vcmo vbref ph1 ph1_b ph2 ph2_b boost1 boost2 vdd vss cmfb
-
-* estimated wire and bottom-plate loads
-xwtp tp vss cparasitic c=40f
-xwtn tn vss cparasitic c=40f
-xwdp dap vss cparasitic c=20f
-xwdn dan vss cparasitic c=20f
-xwbp bp vss cparasitic c=5f
-xwbn bn vss cparasitic c=5f
-xwxp xp vss cparasitic c=5f
-xwxn xn vss cparasitic c=5f
-xwop outp vss cparasitic c=80f
-xwon outn vss cparasitic c=80f
-.ends integrator2_open
+.include ../spice/integrator1.sp
+.include ../spice/integrator2.sp
 
 * backward Euler, because gear-2 stalls at the clock edges of the full loop
 .option maxord=1
@@ -453,6 +309,7 @@ alterparam hnb=$hnb_1
 alterparam hd=$hd_1
 alterparam hdb=$hdb_1
 reset
+option rshunt=1e12 gmin=1e-11
 op
 let cm1_ac1 = (v(v1p)+v(v1n))/2
 let cm2_ac1 = (v(v2p)+v(v2n))/2
@@ -472,13 +329,15 @@ let id = i(vic1)
 alter iic1 ac=0
 let ti = id/(1-id)
 let t = (ac1.tv*ti-1)/(ac1.tv+ti+2)
+wrdata loop_cm1_phi1.txt t
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let fc_cm1_phi1 = 0
 let ph_cm1_phi1 = -180
 meas ac fc_cm1_phi1 when tdb=0 fall=1
 meas ac ph_cm1_phi1 find tph when tdb=0 fall=1
-let pm_cm1_phi1 = 180+ph_cm1_phi1
+* wrap the phase into (-360, 0], since cph can start at 360 and read a margin 360 too high
+let pm_cm1_phi1 = 180+ph_cm1_phi1-360*ceil(ph_cm1_phi1/360)
 set pm_cm1_phi1 = $&pm_cm1_phi1
 set fc_cm1_phi1 = $&fc_cm1_phi1
 alter vic2 ac=1
@@ -491,13 +350,14 @@ let id = i(vic2)
 alter iic2 ac=0
 let ti = id/(1-id)
 let t = (ac3.tv*ti-1)/(ac3.tv+ti+2)
+wrdata loop_cm2_phi1.txt t
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let fc_cm2_phi1 = 0
 let ph_cm2_phi1 = -180
 meas ac fc_cm2_phi1 when tdb=0 fall=1
 meas ac ph_cm2_phi1 find tph when tdb=0 fall=1
-let pm_cm2_phi1 = 180+ph_cm2_phi1
+let pm_cm2_phi1 = 180+ph_cm2_phi1-360*ceil(ph_cm2_phi1/360)
 set pm_cm2_phi1 = $&pm_cm2_phi1
 set fc_cm2_phi1 = $&fc_cm2_phi1
 
@@ -536,6 +396,7 @@ alterparam hnb=$hnb_2
 alterparam hd=$hd_2
 alterparam hdb=$hdb_2
 reset
+option rshunt=1e12 gmin=1e-11
 op
 let cm1_ac2 = (v(v1p)+v(v1n))/2
 let cm2_ac2 = (v(v2p)+v(v2n))/2
@@ -555,13 +416,14 @@ let id = i(vic1)
 alter iic1 ac=0
 let ti = id/(1-id)
 let t = (ac5.tv*ti-1)/(ac5.tv+ti+2)
+wrdata loop_cm1_phi2.txt t
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let fc_cm1_phi2 = 0
 let ph_cm1_phi2 = -180
 meas ac fc_cm1_phi2 when tdb=0 fall=1
 meas ac ph_cm1_phi2 find tph when tdb=0 fall=1
-let pm_cm1_phi2 = 180+ph_cm1_phi2
+let pm_cm1_phi2 = 180+ph_cm1_phi2-360*ceil(ph_cm1_phi2/360)
 set pm_cm1_phi2 = $&pm_cm1_phi2
 set fc_cm1_phi2 = $&fc_cm1_phi2
 alter vic2 ac=1
@@ -574,20 +436,21 @@ let id = i(vic2)
 alter iic2 ac=0
 let ti = id/(1-id)
 let t = (ac7.tv*ti-1)/(ac7.tv+ti+2)
+wrdata loop_cm2_phi2.txt t
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let fc_cm2_phi2 = 0
 let ph_cm2_phi2 = -180
 meas ac fc_cm2_phi2 when tdb=0 fall=1
 meas ac ph_cm2_phi2 find tph when tdb=0 fall=1
-let pm_cm2_phi2 = 180+ph_cm2_phi2
+let pm_cm2_phi2 = 180+ph_cm2_phi2-360*ceil(ph_cm2_phi2/360)
 set pm_cm2_phi2 = $&pm_cm2_phi2
 set fc_cm2_phi2 = $&fc_cm2_phi2
 
 * report the worst loop once, the others by name
 compose margins values $pm_cm1_phi1 $pm_cm2_phi1 $pm_cm1_phi2 $pm_cm2_phi2
 let worst_margin = vecmin(margins)
-echo "phase_margin_deg = $&worst_margin"
+echo "ngspice_margin_deg = $&worst_margin"
 echo "pm_cm1_phi1 = $pm_cm1_phi1"
 echo "fc_cm1_phi1_hz = $fc_cm1_phi1"
 echo "pm_cm2_phi1 = $pm_cm2_phi1"

@@ -48,6 +48,8 @@ rsink3 out3 sink3 100k
 .control
 save vdd ph1d in1 in2 in3 out1 out2 out3 sink1 sink2 sink3 xs1.gate xs2.gate xs3.gate
 tran 10n 126u 0 0.2u
+set filetype=binary
+write ron.raw ph1d in1 in2 in3 out1 out2 out3 xs1.gate xs2.gate xs3.gate
 
 * find the last on phase of ph1d
 meas tran v_supply avg v(vdd) from=0.6u to=0.9u

@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import benchrun  # noqa: E402
 import bitstream  # noqa: E402
+import loopgain  # noqa: E402
 import clocking  # noqa: E402
 import psrr  # noqa: E402
 import settling  # noqa: E402
@@ -71,8 +72,26 @@ def post_startup(folder):
     print(f"time_us = {(latest - ramp_end) * 1e6:.6g}")
 
 
+def post_loops(folder):
+    """Phase margin of every loop-gain sweep that the deck wrote, and the worst of them."""
+    files = sorted(folder.glob("loop_*.txt"))
+    if not files:
+        raise SystemExit(f"benchpost: no loop_*.txt in {folder}; the deck wrote no loop gain")
+    margins = {}
+    for path in files:
+        table = np.loadtxt(path, ndmin=2)
+        if table.shape[1] != 3:
+            raise SystemExit(f"benchpost: {path.name} holds {table.shape[1]} columns, not frequency, real and imaginary")
+        name = path.stem.removeprefix("loop_")
+        margins[name] = loopgain.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
+        print(f"margin_{name}_deg = {margins[name]:.6g}")
+    name, worst = loopgain.worst(margins)
+    print(f"benchpost: the worst loop is {name}")
+    print(f"phase_margin_deg = {worst:.6g}")
+
+
 def main():
-    posts = {"sine": post_sine, "psrr": post_psrr, "startup": post_startup}
+    posts = {"sine": post_sine, "psrr": post_psrr, "startup": post_startup, "loops": post_loops}
     if len(sys.argv) != 2 or sys.argv[1] not in posts:
         raise SystemExit(f"usage: benchpost.py {'|'.join(posts)}")
     posts[sys.argv[1]](pathlib.Path(benchrun.setting("DIR")))

@@ -67,6 +67,7 @@ xb1mx vdd boost1 cross1 vss sg13_lv_nmos w=0.3u l=0.5u $ recharges cross1 to vdd
 xb1par k1 vss cparasitic c=30f $ bottom-plate parasitic, 10% of the capacitor
 xb1wire boost1 vss cparasitic c=10f $ boost line across the block
 xc1wire cross1 vss cparasitic c=2f $ local wire
+xb1xpar k1_b vss cparasitic c=7f $ bottom-plate parasitic of xb1x, 10% of the capacitor
 
 * double phase 1 into boost2
 xb2ap k2 ph1_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the pump capacitor in about 5 ns
@@ -80,6 +81,7 @@ xb2mx vdd boost2 cross2 vss sg13_lv_nmos w=0.3u l=0.5u $ recharges cross2 to vdd
 xb2par k2 vss cparasitic c=30f $ bottom-plate parasitic, 10% of the capacitor
 xb2wire boost2 vss cparasitic c=10f $ boost line across the block
 xc2wire cross2 vss cparasitic c=2f $ local wire
+xb2xpar k2_b vss cparasitic c=7f $ bottom-plate parasitic of xb2x, 10% of the capacitor
 
 * gate the DAC with phase 2d
 xdpa dpx d_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ series pair, twice the inverter width

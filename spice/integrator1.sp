@@ -1,6 +1,7 @@
 * first integrator
-.subckt integrator1 inp inn outp outn vrefp vrefn vcm vcmo vbref ibias ph1 ph1_b ph1d ph1d_b
-+ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
+.subckt integrator1_open inp inn outp outn vrefp vrefn vcm vcmo vbref ibias
++ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
++ gn gp xn xp cmo cmfb
 
 * input sampling, bottom-plate phase
 xsip inp ap ph1d ph1d_b boost1 vdd vss bootswitch
@@ -65,7 +66,7 @@ xcin15 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
 xcin16 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
 
 * amplifier and common-mode loop
-xota xn xp outp outn cmfb ibias vdd vss ota
+xota gn gp outp outn cmo ibias vdd vss ota
 xcm outp outn cmfb vcmo vbref ph1 ph1_b ph2 ph2_b boost1 boost2 vdd vss cmfb
 
 * estimated wire and bottom-plate loads
@@ -77,4 +78,11 @@ xwxp xp vss cparasitic c=10f
 xwxn xn vss cparasitic c=10f
 xwop outp vss cparasitic c=400f
 xwon outn vss cparasitic c=400f
+.ends integrator1_open
+
+* closed loop: the OTA gates on the summing nodes, its sink gates on the CMFB output
+.subckt integrator1 inp inn outp outn vrefp vrefn vcm vcmo vbref ibias ph1 ph1_b ph1d ph1d_b
++ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
+xnet inp inn outp outn vrefp vrefn vcm vcmo vbref ibias ph1 ph1_b ph1d ph1d_b
++ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss xn xp xn xp cmfb cmfb integrator1_open
 .ends integrator1

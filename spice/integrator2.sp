@@ -1,6 +1,7 @@
 * second integrator
-.subckt integrator2 inp inn outp outn vrefp vrefn vcm vcmo vbref ibias ph1 ph1_b ph1d ph1d_b
-+ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
+.subckt integrator2_open inp inn outp outn vrefp vrefn vcm vcmo vbref ibias
++ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
++ gn gp xn xp cmo cmfb
 
 * sampling of v1, bottom-plate phase
 xsip inp tp ph1d ph1d_b boost1 vdd vss bootswitch
@@ -48,7 +49,7 @@ xcin3 xn outn cap_cmim w=11.5u l=11.5u $ unit of Ci2
 xcin4 xn outn cap_cmim w=11.5u l=11.5u $ unit of Ci2
 
 * amplifier and common-mode loop
-xota xn xp outp outn cmfb ibias vdd vss ota
+xota gn gp outp outn cmo ibias vdd vss ota
 xcm outp outn cmfb vcmo vbref ph1 ph1_b ph2 ph2_b boost1 boost2 vdd vss cmfb
 
 * estimated wire and bottom-plate loads
@@ -62,4 +63,11 @@ xwxp xp vss cparasitic c=5f
 xwxn xn vss cparasitic c=5f
 xwop outp vss cparasitic c=80f
 xwon outn vss cparasitic c=80f
+.ends integrator2_open
+
+* closed loop: the OTA gates on the summing nodes, its sink gates on the CMFB output
+.subckt integrator2 inp inn outp outn vrefp vrefn vcm vcmo vbref ibias ph1 ph1_b ph1d ph1d_b
++ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
+xnet inp inn outp outn vrefp vrefn vcm vcmo vbref ibias ph1 ph1_b ph1d ph1d_b
++ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss xn xp xn xp cmfb cmfb integrator2_open
 .ends integrator2

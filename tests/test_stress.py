@@ -158,4 +158,4 @@ def test_modulator_with_repeated_cells():
         twice = flatten("\n".join(cells + cells[:2] + levels), top)
     print(f"{len(twice)} MOS devices in the modulator")
     assert [device.path for device in twice] == [device.path for device in once]
-    assert {"xmod.xbo1", "xmod.xcmp.xtail", "xmod.xint1.xota.xinp"} <= {device.path for device in twice}
+    assert {"xmod.xbo1", "xmod.xcmp.xtail", "xmod.xint1.xnet.xota.xinp"} <= {device.path for device in twice}

@@ -1,0 +1,118 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix. All of
+them were seen in schematic simulations.
+
+Bootstrapped switch and gate driver
+-----------------------------------
+
+Switch stuck on after turn-off (slow_cold, 0.8 V input)
+   A device that let the pass transistor's gate follow the bottom plate pulled that gate to 0 V
+   when the bottom plate was reset, so the pass device and the pull-down fought and the gate hung
+   at 0.58 V. The device was removed and a PMOS (``xlift``, gate on clk) now lifts the pass gate to
+   vdd as clk falls.
+
+Gate droop of 0.16 V at fast_hot
+   The long-channel pull-down (L = 1 um) leaked 3 nA at ff and 70 C. In this kit a minimum-length
+   NMOS leaks less there (0.26 nA), and the leakage fell at every step of L from 1 um to 0.13 um.
+   The pull-down is now W/L = 0.15/0.13 and the droop is 18 mV. The PMOS that holds the pass
+   device off keeps L = 1 um, because for the PMOS the long device leaks less.
+
+Gate driver overstress of 1.36 V
+   When the gate line takes its charge at turn-on, the floating bottom plate was pushed to
+   -0.26 V. A 150 fF capacitor from the bottom plate to vss holds it, and the worst stress of the
+   driver is now 1.18 V.
+
+Pass-device gate floating at high inputs
+   For inputs above vdd - Vt the start device turns off and the pass device's gate floated on a
+   few fF. ``xfollow`` (gate on the switch gate) now holds it on the bottom plate over the whole
+   input range, as in the switch of Abo and Gray.
+
+Gate line without a load
+   The gate driver's output line had no wire load, and it ran to hundreds of volts in Newton
+   iterates at turn-on. A 10 fF wire estimate is now on the line.
+
+Clock generator
+---------------
+
+Doubler cross capacitors without a bottom-plate load
+   The 74 fF cross capacitors of the doublers had no bottom-plate parasitic. 7 fF (10 %) are now
+   on each.
+
+Transient stalls in the clock generator and switch benches
+   Stalls at clock edges were cured in the block benches by 1 to 2 fF wire loads on the internal
+   nodes, a doubler NMOS of L = 0.5 um, the well of ``xlift`` on vdd and the delay resistors drawn
+   1 um wide.
+
+Operating point of the bootstrap nodes
+   The boost and floating-plate nodes are set only by leakage, so ``.op`` fails, and its transient
+   fallback fails too at slow_cold. Every bench that holds a bootswitch ramps its supply from 0 V
+   over 10 us and starts its transient from uncharged capacitors (``uic``).
+
+OTA, CMFB and bias
+------------------
+
+OTA gain stuck near 38 dB
+   The sg13_lv NMOS loses most of its output resistance to DIBL in weak inversion, even at long L.
+   The output sinks are self-cascoded with a wide top device, which brought the gain to about
+   49 dB.
+
+Input pair in triode at slow_cold
+   A wide input pair has a Vgs near 0.1 V at slow_cold. W/L = 1 at L = 10 um gives 0.25 V.
+
+Bias currents 10 % high
+   The constant-gm resistor was raised from 450 kOhm to 500 kOhm.
+
+AC operating point with vdd at 0 V
+   The DC value of the supply ramp is 0 V, so the ``.ac`` step of the ota and cmfb benches ran with
+   no supply. A series source now sets the supply to the value sampled in the transient before each
+   ``.ac``.
+
+Comparator and SR latch
+-----------------------
+
+Hysteresis of 6 mV with no mismatch
+   The NAND gates of the SR latch loaded the latch nodes differently depending on the stored bit.
+   Two inverters on each comparator output fixed it.
+
+Offset 3 sigma of 18 mV
+   With a 4/0.5 um input pair and latch devices of L = 0.25 um the offset was 17.97 mV (3 sigma of
+   8 samples). An 8/0.5 um pair and latch devices of L = 0.5 um bring it to 13.35 mV.
+
+Decisions near 2 mV not monotonic
+   With a 0.1 us maximum step, decisions at +-2 mV did not follow the input. The comparator bench
+   caps its step at 5 ns.
+
+Measurements
+------------
+
+Common-mode margins read 360 degrees too high
+   The continuous phase (``cph``) of two common-mode loop gains started at 360 degrees, so the
+   cmfb bench printed margins of 445 degrees for loops whose margin is about 85. The ota and cmfb
+   benches now write each loop gain to a file, and the tested ``loopgain.phase_margin`` takes the
+   margin from it.
+
+Noise group shares added in V rms
+   ngspice prints each device's integrated noise in V rms, not V^2, and the first noise bench added
+   the printed values. The groups now add squares, which the root-sum-square of the device totals
+   checks against ngspice's own total.
+
+Noise band cut at 446.7 Hz
+   A 20-points-a-decade sweep from 0.1 Hz ends at 446.7 Hz, so the top of the band was left out.
+   The sweep now starts at 500/10^3.7 Hz (0.0998 Hz) so that it ends at 500 Hz.
+
+Whole modulator
+---------------
+
+Transient stalls of the whole modulator
+   The whole modulator stopped with "Timestep too small" within the first 1 to 10 clock cycles at
+   every corner. A logging wrapper around the kit's PSP model showed the mechanism. A Newton
+   iterate on a node of a few fF in a fast or regenerative loop (gate lines, bootstrap nodes, the
+   doubler's cross pair, the comparator at its decision) runs away to tens or thousands of volts,
+   the model returns NaN there, and ngspice's OSDI load then linearises every retry around that
+   NaN, so no smaller step recovers. The kit's PSP has no limiting, and no ngspice option limits
+   the Newton step in a transient. The cell fixes above moved the stall later but did not remove
+   it. A 10 pF decoupling capacitor on vdd in the modulator, and ``cshunt = 20 fF`` (a wire-load
+   estimate on every circuit node) in the simulator options, keep the iterates bounded. The cost
+   is recorded in the design review.

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan of dumsd2 was reviewed before any circuit was drawn, by working concrete cases through
+it at the worst corner. The table keeps each case that held, its severity, the fix and the test or
+run that covers it. A second set of cases (R1 to R3) came from a later reading of the plan and the
+specification. Every figure named here comes from a schematic run unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - covered by
+   * - DR1
+     - high
+     - CPU time. A 288-cycle whole-modulator run with too many MOS and a small time step would take
+       longer than the 12 CPU-minutes that the plan allows, and CI longer than 30 minutes.
+     - At most 350 MOS (333 are used), one doubler per phase shared by every bootswitch and gate
+       driver of that phase, TMAX of 0.2 us, only measured nodes saved, ``minutes = 45`` on long
+       benches. The measured cost is in the section below.
+     - the sine bench prints ``rusage`` at the end of its log
+   * - DR2
+     - high
+     - The AC benches have no valid operating point: the switched-capacitor CMFB node, the
+       bootstrapped gates and the summing nodes are set only by leakage at DC.
+     - The ota and cmfb benches find the operating point from a clocked transient first, then hold
+       those nodes through 1 GH inductors for ``.ac``, with the switches frozen in the phase under
+       test.
+     - ota and cmfb benches, which print the output common mode of both steps; the phase-margin
+       tests in ``tests/test_loopgain.py``
+   * - DR3
+     - medium
+     - Phase margin in phi2 only. In phi1 the feedback factor rises and the load falls.
+     - Both phase networks of both OTAs are measured and the worst is printed.
+     - ota bench (four loop margins)
+   * - DR4
+     - high
+     - PSRR of an open integrator. A mismatch offset integrates and drifts v1 by tens of millivolts,
+       which a plain sine fit reads as millivolts at 1 kHz.
+     - Ripple 0 and ripple 10 mV run in one deck by ``alterparam`` with the same mismatch draw, and
+       the 1 kHz Hann-weighted fit is taken of the difference of v1.
+     - psrr bench; ``tests/test_psrr.py`` (50 mV drift plus a 30 uV tone)
+   * - DR5
+     - high
+     - A plain sine fit over too few cycles misses 0.02 of full scale on an ideal loop.
+     - 32 warm-up and 256 fitted cycles, Hann-weighted fit of sine, cosine and offset.
+     - sine bench; ``tests/test_sinefit.py`` (ideal-loop bitstreams at 0.5 and 0.25, and the factor
+       of 2 caught)
+   * - DR6
+     - medium
+     - A bootswitch on the floating cmfb node pumps its gate charge into that node and shifts the
+       output common mode.
+     - Switches at the cmfb node are plain NMOS driven by a gate driver at the VBREF level, and every
+       bootswitch has its ``in`` on the driven side.
+     - cmfb bench (common-mode error against VCMO)
+   * - DR7
+     - medium
+     - Start-up. From zero charge the output common mode converges slowly when Cs_cm is small against
+       Cc, and a short warm-up leaves v1 displaced.
+     - Cs_cm/Cc = 1 in the CMFB, 32 warm-up cycles in every whole-circuit bench, and every transient
+       of the whole circuit starts from uncharged capacitors with a 10 us supply ramp.
+     - startup row; the sine and density benches print v1 and its common mode at the start of the
+       window
+   * - DR8
+     - medium
+     - Leakage of the bootstrapped gate at fast_hot opens the switch early.
+     - A 150 fF floating capacitor and a minimum-length pull-down, which leaks less than a long one
+       in this kit (see the design notes).
+     - ron bench, which prints ``gate_droop_v``
+   * - DR9
+     - medium
+     - Density window. A model started from zero against transistors in a settled state differs by a
+       large part of the 0.02 limit.
+     - 32 warm-up cycles; the density bench prints the v1 and v2 at the start of its window, for the
+       model to start from.
+     - density bench; the model half is not built yet
+   * - DR10
+     - medium
+     - Flicker noise was budgeted for the input pair only, but the kit's PMOS flicker is larger.
+     - Every OTA device group is budgeted.
+     - noise bench, which prints each group's share
+   * - R1
+     - high
+     - At fast_hot with a low-impedance driver and +0.8 of full scale, the input switch's gate rises
+       to about 1.85 V while the input plate of Cs1 still sits at VREFN, so gate-drain stress reaches
+       about 1.5 V. A bench with a 10 kOhm source hides it.
+     - A 10 kOhm rppd is placed on chip between each input pin and its switch, so the switch input
+       follows the plate at turn-on.
+     - stress bench, driven from 50 Ohm at +0.8 and -0.8 of full scale with both values of D inside
+       the window
+   * - R2
+     - high
+     - A signed 19-bit sinc3 decimator wraps to negative full scale for an all-ones bitstream
+       (64^3 = 262,144).
+     - The decimator is not built yet. Its registers and output are to be 20-bit signed, with the
+       +1/-1 input coding stated, and its bench is to include all-ones and all-zeros bitstreams longer
+       than 190 bits.
+     - listed in ``signoff/pending`` under ``decimator``
+   * - R3
+     - high
+     - Routing can couple a DAC gate line unequally into the two summing nodes. 10 fC a cycle on
+       Cs1 = 1 pF uses the whole 0.02 density limit, and a schematic run cannot show it.
+     - The first integrator is not drawn yet. Once it is, density_error is run at every corner with
+       the extracted integrator1 in the modulator, and the CPU budget of that run is measured.
+     - listed in ``signoff/pending`` under ``integrator1-layout`` and ``density_error-extracted``
+
+Cost of the whole-modulator run
+-------------------------------
+
+DR1 asks for the CPU time and time points of one 288-cycle whole-modulator run at typical before
+any block is polished. No such run has finished yet: every transient of the whole modulator stops
+with "Timestep too small" (see the design notes). These are the runs that were measured, all on
+the schematic of 352 MOS with TMAX = 0.2 us, from the ``rusage`` of each ngspice run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - integration
+     - corner
+     - reached
+     - CPU
+     - time points
+   * - gear-2, reltol 1e-4, clock from t = 0
+     - typical
+     - 5.5 cycles
+     - 47.6 s
+     - 4,565 and 41,912 Newton iterations (8.7 s and 830 points a cycle)
+   * - backward Euler, reltol 1e-4, clock after the supply ramp
+     - fast_hot
+     - 22.5 cycles
+     - 924 s
+     - 113,234, of which 54,022 rejected (41 s a cycle)
+
+The plan allows 12 CPU-minutes, 2.5 s a cycle. Every measured case is above it, because ngspice
+takes 7 to 10 Newton iterations a time point on this circuit. The device count was kept at 352 of
+the 350 planned (the ``xfollow`` device added to each bootswitch and gate driver took it over);
+sharing the gate drivers of the two CMFBs and the two integrators would remove 50.
