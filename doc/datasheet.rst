@@ -115,14 +115,14 @@ All figures are from the `signoff run signoff/dumsd2.toml` of this revision, on 
      - 49.5
      - ota
    * - OTA loop phase margin, worst of four loops (deg)
-     - OTA_PM_T
-     - OTA_PM_S
-     - OTA_PM_F
+     - 71.8
+     - 67.7
+     - 70.7
      - ota
    * - CMFB loop phase margin, worse OTA (deg)
-     - CM_PM_T
-     - CM_PM_S
-     - CM_PM_F
+     - 84.9
+     - 85.2
+     - 84.7
      - cmfb
    * - output common mode against VCMO, worse OTA (mV)
      - 19.2

@@ -93,6 +93,12 @@ Common-mode margins read 360 degrees too high
    benches now write each loop gain to a file, and the tested ``loopgain.phase_margin`` takes the
    margin from it.
 
+Common-mode loop gain refused below 100 kHz
+   The 1 GH inductors that hold the settled nodes resonate with the node capacitances below a few
+   kHz, so the common-mode loop gain starts the sweep at phases near 150 degrees, which the margin
+   measurement refuses as a negated loop. Margins are read from 100 kHz up, a decade below the
+   crossovers near 1 MHz.
+
 Noise group shares added in V rms
    ngspice prints each device's integrated noise in V rms, not V^2, and the first noise bench added
    the printed values. The groups now add squares, which the root-sum-square of the device totals

@@ -21,6 +21,8 @@ SINE_FREQUENCY = 500.0
 SINE_AMPLITUDE = 0.125
 PSRR_WINDOW_CYCLES = 64
 RIPPLE = 10e-3
+# The 1 GH hold inductors resonate with the node capacitances below a few kHz, so margins are read above.
+LOOP_SWEEP_START = 100e3
 
 
 def post_sine(folder):
@@ -83,7 +85,8 @@ def post_loops(folder):
         if table.shape[1] != 3:
             raise SystemExit(f"benchpost: {path.name} holds {table.shape[1]} columns, not frequency, real and imaginary")
         name = path.stem.removeprefix("loop_")
-        margins[name] = loopgain.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
+        kept = table[table[:, 0] >= LOOP_SWEEP_START]
+        margins[name] = loopgain.phase_margin(kept[:, 0], kept[:, 1] + 1j * kept[:, 2])
         print(f"margin_{name}_deg = {margins[name]:.6g}")
     name, worst = loopgain.worst(margins)
     print(f"benchpost: the worst loop is {name}")

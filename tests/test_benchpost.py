@@ -45,3 +45,13 @@ def test_garbled_loop_file_fails(tmp_path):
     np.savetxt(tmp_path / "loop_x.txt", np.ones((5, 2)))
     with pytest.raises(SystemExit, match="columns"):
         benchpost.post_loops(tmp_path)
+
+
+def test_sweep_below_the_hold_resonances_is_left_out(tmp_path, capsys):
+    freq = np.logspace(1, 9, 401)
+    loop = two_pole_loop(1000, 1e3, 1e6, freq)
+    loop[freq < 50e3] *= -1
+    np.savetxt(tmp_path / "loop_held.txt", np.column_stack([freq, loop.real, loop.imag]))
+    benchpost.post_loops(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["phase_margin_deg"]) == pytest.approx(analytic_margin(1000, 1e3, 1e6), abs=0.5)

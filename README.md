@@ -34,9 +34,9 @@ in `signoff/pending`.
 | function_corners: sine amplitude error | <= 0.02 FS | none | all corners | open: same |
 | density_error at +-0.4 FS | <= 0.02 FS | none | all corners | open: same; also needs the extracted integrator1 |
 | psrr of the first OTA, 8 mismatch samples | >= 50 dB | none | all corners | open: the integrator transient stops the same way |
-| ota_gain | >= 40 dB | 47.8 dB | slow_cold (OTA1) | met |
-| ota_phase_margin, worst of four loops | >= 60 deg | OTA_PM deg | OTA_PM_WHERE | met |
-| cmfb_phase_margin | >= 45 deg | CMFB_PM deg | CMFB_PM_WHERE | met |
+| ota_gain | >= 40 dB | 47.8 dB (49.1 typical, 49.5 fast_hot) | slow_cold (OTA1) | met |
+| ota_phase_margin, worst of four loops | >= 60 deg | 67.7 deg (71.8 typical, 70.7 fast_hot) | slow_cold (OTA2, phi2) | met |
+| cmfb_phase_margin | >= 45 deg | 84.7 deg (84.9 typical, 85.2 slow_cold) | fast_hot (OTA2, phi1) | met |
 | switch_ron, 0.3 to 0.8 V | <= 20 kOhm | 4.47 kOhm (2.93 to 4.47, 52 % variation) | slow_cold | met |
 | device_stress | <= 1.3 V | none | fast_hot | open: the whole-modulator transient stops |
 | power | <= 30 uW | none | typical | open: the whole-modulator transient stops |
