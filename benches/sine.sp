@@ -3,6 +3,9 @@
 .include ../spice/integrator2.sp
 .include ../spice/modulator.sp
 
+* 20 fF of wire load on every node, which keeps the kit's PSP iterates bounded over 288 cycles
+.option cshunt=2e-14
+
 .param vdd=1.0 vrefp=0.8 vrefn=0.3
 .param tclk=15.625u fin=500 amp=0.125 vcmin=0.55
 

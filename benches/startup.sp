@@ -3,6 +3,9 @@
 .include ../spice/integrator2.sp
 .include ../spice/modulator.sp
 
+* 20 fF of wire load on every node, which keeps the kit's PSP iterates bounded
+.option cshunt=2e-14
+
 .param vdd=1.0 vrefp=0.8 vrefn=0.3
 .param tclk=15.625u vcmin=0.55
 

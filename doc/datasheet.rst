@@ -75,7 +75,7 @@ Blocks
      - 10
      - the bootstrap of bootswitch for a fixed level, 384 fF floating capacitor, drives up to 8 gates
    * - clockgen
-     - 56
+     - 68
      - non-overlap and bottom-plate delays from 75 kOhm rppd and 384 fF, one doubler a phase
    * - ota
      - 12
@@ -93,13 +93,48 @@ Blocks
      - 8
      - NAND latch
    * - modulator
-     - 352
+     - 364
      - Cs1 = 1 pF, Ci1 = 4 pF, Cs2 = 0.4 pF, Cd2 = 0.2 pF, Ci2 = 0.8 pF a side
+
+Whole-modulator figures
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - bench
+   * - sine amplitude error, 500 Hz at -6 dBFS, 256 cycles (full scale)
+     - 0.0023
+     - no value
+     - 0.0021
+     - sine
+   * - power from supply and references (uW)
+     - 6.78
+     - not run
+     - not run
+     - power
+   * - start-up after a 10 us supply ramp (us)
+     - 9.5
+     - 9.5
+     - 25.2
+     - startup
+   * - largest device voltage, +-0.8 of full scale from 50 Ohm (V)
+     - not run
+     - not run
+     - 1.203
+     - stress
+
+These come from ``signoff sim signoff/dumsd2.toml BENCH`` on the schematic of this revision.
 
 Block figures
 -------------
 
-All figures are from the `signoff run signoff/dumsd2.toml` of this revision, on the schematic.
+All figures are from schematic runs of this revision: ``signoff run signoff/dumsd2.toml``, and
+``signoff sim signoff/dumsd2.toml ota cmfb`` at each corner for the two margins.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +200,12 @@ All figures are from the `signoff run signoff/dumsd2.toml` of this revision, on 
      - 81
      - noise
 
+.. image:: bootswitch_gate.png
+   :alt: bootstrapped gate at three inputs, from the ron bench at slow_cold (schematic)
+
+The plot, made by ``make plots`` from the ron bench at slow_cold, shows the bootstrapped gate
+riding at about 0.8 V above each input through the on phase.
+
 The common-mode error comes from one VBREF serving two OTAs of different currents. The PMOS
 devices carry 80 % of the OTA's in-band noise, so the stretch noise row is missed until they grow.
 
@@ -175,7 +216,9 @@ not simulated.
 Open items
 ----------
 
-The whole-modulator transient does not finish yet (see the design notes), so the bitstream
-figures (sine amplitude, density error, power, start-up, device stress and PSRR) have no value.
+The whole-modulator transient runs only with a 20 fF wire-load estimate on every node (see the
+design notes), and at slow_cold it still stops after 94 of its 288 cycles. The density and PSRR
+benches do not carry that estimate, since their runs would take hours of CPU, so they have no
+value yet.
 The real-number model, the decimator and the layouts are not built yet. ``signoff/pending`` lists
 every open item.

@@ -104,6 +104,11 @@ Noise group shares added in V rms
    the printed values. The groups now add squares, which the root-sum-square of the device totals
    checks against ngspice's own total.
 
+Start-up bench read no bias current
+   ngspice names a saved device current ``i(@n...[ids])`` in the raw file, and the start-up post
+   looked for a name ending in ``[ids]``, so it found none. It now looks for ``[ids]`` anywhere in
+   the name.
+
 Noise band cut at 446.7 Hz
    A 20-points-a-decade sweep from 0.1 Hz ends at 446.7 Hz, so the top of the band was left out.
    The sweep now starts at 500/10^3.7 Hz (0.0998 Hz) so that it ends at 500 Hz.
@@ -118,7 +123,18 @@ Transient stalls of the whole modulator
    doubler's cross pair, the comparator at its decision) runs away to tens or thousands of volts,
    the model returns NaN there, and ngspice's OSDI load then linearises every retry around that
    NaN, so no smaller step recovers. The kit's PSP has no limiting, and no ngspice option limits
-   the Newton step in a transient. The cell fixes above moved the stall later but did not remove
-   it. A 10 pF decoupling capacitor on vdd in the modulator, and ``cshunt = 20 fF`` (a wire-load
-   estimate on every circuit node) in the simulator options, keep the iterates bounded. The cost
-   is recorded in the design review.
+   the Newton step in a transient. The cell fixes above and a 10 pF decoupling capacitor on vdd
+   moved the stall later but did not remove it. The whole-modulator benches (sine, power, startup
+   and stress) therefore set ``cshunt = 20 fF``, a wire-load estimate on every circuit node, which
+   keeps the iterates bounded at the cost of about 1,000 time points a cycle. With it the 288-cycle
+   sine run finishes at typical, but at slow_cold it still stops after 94 cycles. The psrr and
+   density benches do not set it, because their 24 and 6 long runs would then take hours of CPU
+   (see the design review), so they still stop.
+
+Gate-bulk stress of the doubler NMOS
+   At fast_hot the cross-coupled NMOS of both doublers saw 1.55 to 1.60 V from gate to bulk while
+   they counted as off. At each phase edge the boost line and the cross node moved at the same time,
+   one up and one down, and passed each other near 1.6 V, where the gate-source voltage is near
+   zero. The falling node now moves first: the pump plate is driven from ph AND phd and the cross
+   plate from ph NOR phd, so the boost line rises only after the cross node has fallen and falls
+   before it rises. The worst device voltage of the modulator is now 1.203 V.

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of dumsd2 was reviewed before any circuit was drawn, by working concrete cases through
-it at the worst corner. The table keeps each case that held, its severity, the fix and the test or
-run that covers it. A second set of cases (R1 to R3) came from a later reading of the plan and the
-specification. Every figure named here comes from a schematic run unless it says otherwise.
+The architecture of dumsd2 was reviewed before any circuit was drawn, by working concrete cases
+through it at the worst corner. The table keeps each case that held, its severity, the fix and the test or
+run that covers it. A second set of cases (R1 to R3) came from a later reading of the architecture
+and the requirements. Every figure named here comes from a schematic run unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ specification. Every figure named here comes from a schematic run unless it says
    * - DR1
      - high
      - CPU time. A 288-cycle whole-modulator run with too many MOS and a small time step would take
-       longer than the 12 CPU-minutes that the plan allows, and CI longer than 30 minutes.
+       longer than its budget of 12 CPU-minutes, and CI longer than 30 minutes.
      - At most 350 MOS (333 are used), one doubler per phase shared by every bootswitch and gate
        driver of that phase, TMAX of 0.2 us, only measured nodes saved, ``minutes = 45`` on long
        benches. The measured cost is in the section below.
@@ -112,9 +112,9 @@ Cost of the whole-modulator run
 -------------------------------
 
 DR1 asks for the CPU time and time points of one 288-cycle whole-modulator run at typical before
-any block is polished. No such run has finished yet: every transient of the whole modulator stops
-with "Timestep too small" (see the design notes). These are the runs that were measured, all on
-the schematic of 352 MOS with TMAX = 0.2 us, from the ``rusage`` of each ngspice run.
+any block is polished. The first runs did not finish: every transient of the whole modulator
+stopped with "Timestep too small" (see the design notes). These are the runs that were measured,
+all on the schematic with TMAX = 0.2 us, from the ``rusage`` of each ngspice run.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +134,20 @@ the schematic of 352 MOS with TMAX = 0.2 us, from the ``rusage`` of each ngspice
      - 22.5 cycles
      - 924 s
      - 113,234, of which 54,022 rejected (41 s a cycle)
+   * - gear-2, reltol 1e-4, cshunt 20 fF (the sine bench)
+     - typical
+     - 288 cycles
+     - 2,056 s (34 min)
+     - 304,184 and 1,025,405 Newton iterations (7.1 s and 1,056 points a cycle)
+   * - the same
+     - slow_cold
+     - 94 cycles
+     -
+     -
 
-The plan allows 12 CPU-minutes, 2.5 s a cycle. Every measured case is above it, because ngspice
-takes 7 to 10 Newton iterations a time point on this circuit. The device count was kept at 352 of
-the 350 planned (the ``xfollow`` device added to each bootswitch and gate driver took it over);
-sharing the gate drivers of the two CMFBs and the two integrators would remove 50.
+The budget is 12 CPU-minutes, 2.5 s a cycle, so the finished run takes 2.9 times the budget. The
+long benches therefore keep ``minutes = 45``, and the density and psrr benches, which would need
+6 and 24 such runs, are left without the wire-load option until the run is cheaper. The modulator
+holds 364 MOS, 14 over the 350 planned: the ``xfollow`` device of each bootswitch and gate driver
+and the NAND and NOR gates of the doublers came after the plan. Sharing the gate drivers of the two
+CMFBs and the two integrators would remove 50.

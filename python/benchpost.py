@@ -57,7 +57,7 @@ def post_startup(folder):
     waves = benchrun.vectors(folder / "startup.raw")
     cycles = int(round(waves["time"][-1] / CLOCK_PERIOD))
     instants = clocking.phase1_middles(cycles, CLOCK_PERIOD)
-    current_name = next((name for name in waves if name.endswith("[ids]")), None)
+    current_name = next((name for name in waves if "[ids]" in name), None)
     if current_name is None:
         raise SystemExit("benchpost: startup.raw holds no bias current")
     current = np.abs(bitstream.sample(waves["time"], waves[current_name], instants))

@@ -22,6 +22,8 @@ CLOCK_PERIOD = 1 / 64e3
 WARMUP_CYCLES = 32
 WINDOW_CYCLES = 256
 MODULATOR_PORTS = "vinp vinn vrefp vrefn clk dout vdd 0"
+# 20 fF of wire load on every node, which keeps the kit's PSP iterates bounded
+WIRE_LOAD = ".option cshunt=2e-14"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                     r"no such vector|Unable to open|doAnalyses: .*(abort|fail)", re.M)
 
@@ -46,11 +48,11 @@ def sources(vdd, vrefp, vrefn, input_lines):
     ])
 
 
-def deck(title, body, control):
+def deck(title, body, control, options=()):
     """A whole deck around the corner's header, the cells and the levels above them."""
     header, netlist = setting("HEADER"), setting("NETLIST")
     levels = [f'.include "{ROOT / level}"' for level in LEVELS]
-    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', *levels, body,
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', *levels, *options, body,
                       ".control", *control, ".endc", ".end", ""])
 
 
@@ -126,7 +128,7 @@ def run_stress(folder):
         name = f"stress_{'plus' if level > 0 else 'minus'}"
         saves = [f"save {' '.join(nodes[first:first + 40])}" for first in range(0, len(nodes), 40)]
         text = deck("dumsd2 device stress testbench", sources(vdd, vrefp, vrefn, inputs),
-                    [*saves, f"tran 0.2u {stop:.6g} 0 0.2u uic", "set filetype=binary", f"write {name}.raw"])
+                    [*saves, f"tran 0.2u {stop:.6g} 0 0.2u uic", "set filetype=binary", f"write {name}.raw"], [WIRE_LOAD])
         simulate(folder, name, text)
         waves = vectors(folder / f"{name}.raw", prefix="")
         bits = bitstream.sample_bits(waves["time"], waves["xmod.d"], bit_times(WARMUP_CYCLES + 16), vdd / 2)[WARMUP_CYCLES:]

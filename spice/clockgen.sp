@@ -56,10 +56,16 @@ xl2p late2 r2l vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives one gate input
 xl2n late2 r2l vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives one gate input
 
 * double phase 2 into boost1
-xb1ap k1 ph2_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the pump capacitor in about 5 ns
-xb1an k1 ph2_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives the pump capacitor in about 5 ns
-xb1bp k1_b ph2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the small cross capacitor
+xb1g1 k1n ph2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ nand of ph2 and ph2d, so the pump rises after the cross plate has fallen
+xb1g2 k1n ph2d vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ same nand
+xb1g3 k1n ph2 k1s vss sg13_lv_nmos w=0.5u l=0.13u $ series stack of the nand
+xb1g4 k1s ph2d vss vss sg13_lv_nmos w=0.5u l=0.13u $ series stack of the nand
+xb1ap k1 k1n vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the pump capacitor in about 5 ns
+xb1an k1 k1n vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives the pump capacitor in about 5 ns
+xb1bp k1t ph2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ nor of ph2 and ph2d, so the cross plate rises after the pump has fallen, series pair twice the inverter width
+xb1bq k1_b ph2d k1t vdd sg13_lv_pmos w=1.2u l=0.13u $ series pair of the nor
 xb1bn k1_b ph2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives the small cross capacitor
+xb1bm k1_b ph2d vss vss sg13_lv_nmos w=0.3u l=0.13u $ second pull-down of the nor
 xb1c boost1 k1 cap_cmim w=14u l=14u $ 294 fF, ten times the boost line
 xb1x cross1 k1_b cap_cmim w=7u l=7u $ 74 fF, lifts the charging gate
 xb1m vdd cross1 boost1 vss sg13_lv_nmos w=0.5u l=0.5u $ recharges the boost line to vdd, at minimum length the transient stalled on a clock edge
@@ -70,10 +76,16 @@ xc1wire cross1 vss cparasitic c=2f $ local wire
 xb1xpar k1_b vss cparasitic c=7f $ bottom-plate parasitic of xb1x, 10% of the capacitor
 
 * double phase 1 into boost2
-xb2ap k2 ph1_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the pump capacitor in about 5 ns
-xb2an k2 ph1_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives the pump capacitor in about 5 ns
-xb2bp k2_b ph1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives the small cross capacitor
+xb2g1 k2n ph1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ nand of ph1 and ph1d, so the pump rises after the cross plate has fallen
+xb2g2 k2n ph1d vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ same nand
+xb2g3 k2n ph1 k2s vss sg13_lv_nmos w=0.5u l=0.13u $ series stack of the nand
+xb2g4 k2s ph1d vss vss sg13_lv_nmos w=0.5u l=0.13u $ series stack of the nand
+xb2ap k2 k2n vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the pump capacitor in about 5 ns
+xb2an k2 k2n vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives the pump capacitor in about 5 ns
+xb2bp k2t ph1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ nor of ph1 and ph1d, so the cross plate rises after the pump has fallen, series pair twice the inverter width
+xb2bq k2_b ph1d k2t vdd sg13_lv_pmos w=1.2u l=0.13u $ series pair of the nor
 xb2bn k2_b ph1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ drives the small cross capacitor
+xb2bm k2_b ph1d vss vss sg13_lv_nmos w=0.3u l=0.13u $ second pull-down of the nor
 xb2c boost2 k2 cap_cmim w=14u l=14u $ 294 fF, ten times the boost line
 xb2x cross2 k2_b cap_cmim w=7u l=7u $ 74 fF, lifts the charging gate
 xb2m vdd cross2 boost2 vss sg13_lv_nmos w=0.5u l=0.5u $ recharges the boost line to vdd, at minimum length the transient stalled on a clock edge

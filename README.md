@@ -3,7 +3,7 @@
 dumsd2 is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator
 on IHP SG13G2 for the ECG and EEG channel of a wearable SoC. It runs from the SoC core supply of
 0.9 to 1.1 V at 0 to 70 C, samples at 64 kHz with an oversampling ratio of 64 (500 Hz band), and
-is built from sg13_lv MOS, cap_cmim and rppd only. Because a transmission gate cannot pass a
+is built from 364 sg13_lv MOS, cap_cmim and rppd only. Because a transmission gate cannot pass a
 mid-rail signal at one volt, every mid-rail switch is a bootstrapped switch (Abo and Gray), fed
 by one clock doubler per phase.
 
@@ -24,30 +24,31 @@ Full scale is a bitstream density of +-1, which is +-0.5 V differential between 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/dumsd2.toml` of this revision, from the
-schematic (no layout is drawn yet, and the model is not written yet). Rows marked open are listed
-in `signoff/pending`.
+Every figure below comes from a schematic run of this revision (no layout is drawn yet, and the
+model is not written yet), made with `signoff sim signoff/dumsd2.toml BENCH` at each corner of
+its row; `signoff run` in CI repeats them. Rows marked open are listed in `signoff/pending`.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_typical: sine amplitude error | <= 0.02 FS | none | typical | open: the whole-modulator transient stops after 5 to 23 of 288 cycles |
-| function_corners: sine amplitude error | <= 0.02 FS | none | all corners | open: same |
-| density_error at +-0.4 FS | <= 0.02 FS | none | all corners | open: same; also needs the extracted integrator1 |
-| psrr of the first OTA, 8 mismatch samples | >= 50 dB | none | all corners | open: the integrator transient stops the same way |
+| function_typical: sine amplitude error | <= 0.02 FS | 0.0023 FS (fitted 0.5023 of 0.5) | typical | met |
+| function_corners: sine amplitude error | <= 0.02 FS | none at slow_cold (0.0023 typical, 0.0021 fast_hot) | slow_cold | open: the slow_cold transient stops after 94 of 288 cycles |
+| density_error at +-0.4 FS | <= 0.02 FS | none | all corners | open: its runs would take about 4 CPU-hours; also needs the extracted integrator1 |
+| psrr of the first OTA, 8 mismatch samples | >= 50 dB | none | all corners | open: its runs stop, and would take about 8 CPU-hours with the wire-load option |
 | ota_gain | >= 40 dB | 47.8 dB (49.1 typical, 49.5 fast_hot) | slow_cold (OTA1) | met |
 | ota_phase_margin, worst of four loops | >= 60 deg | 67.7 deg (71.8 typical, 70.7 fast_hot) | slow_cold (OTA2, phi2) | met |
 | cmfb_phase_margin | >= 45 deg | 84.7 deg (84.9 typical, 85.2 slow_cold) | fast_hot (OTA2, phi1) | met |
 | switch_ron, 0.3 to 0.8 V | <= 20 kOhm | 4.47 kOhm (2.93 to 4.47, 52 % variation) | slow_cold | met |
-| device_stress | <= 1.3 V | none | fast_hot | open: the whole-modulator transient stops |
-| power | <= 30 uW | none | typical | open: the whole-modulator transient stops |
-| startup | <= 200 us | none | all corners | open: the whole-modulator transient stops |
+| device_stress, +-0.8 FS from 50 Ohm | <= 1.3 V | 1.203 V (drain-source of a CMFB pass device) | fast_hot | met |
+| power, supply and references | <= 30 uW | 6.78 uW | typical | met |
+| startup | <= 200 us | 25.2 us (9.5 typical and slow_cold) | fast_hot | met |
 | comparator_offset, 3 sigma of 8 samples (stretch) | <= 20 mV | 13.4 mV | typical | met |
 | input_noise, an estimate from .noise and kT/C (stretch) | <= 30 uV | 34.9 uV (30.7 at slow_cold, 32.1 at typical) | fast_hot | missed |
 | sndr, sndr_stretch, model_agreement | model rows | none | | open: the model is not built yet |
 | decimator_* | logic rows | none | | open: the decimator is not built yet |
 
-The bootstrapped gate holds 0.0017 V of droop over its on phase at slow_cold, and the planted
-fault (the floating capacitor returned to vss) is caught by switch_ron.
+The bootstrapped gate droops 1.7 mV over its on phase at slow_cold, and the planted fault (the
+floating capacitor returned to vss) is caught by switch_ron. A 288-cycle run of the whole
+modulator takes about 34 CPU-minutes (2,056 s and 304,184 time points at typical).
 
 ## Using it
 
