@@ -149,5 +149,5 @@ The budget is 12 CPU-minutes, 2.5 s a cycle, so the finished run takes 2.9 times
 long benches therefore keep ``minutes = 45``, and the density and psrr benches, which would need
 6 and 24 such runs, are left without the wire-load option until the run is cheaper. The modulator
 holds 364 MOS, 14 over the 350 planned: the ``xfollow`` device of each bootswitch and gate driver
-and the NAND and NOR gates of the doublers came after the plan. Sharing the gate drivers of the two
+and the NAND and NOR gates of the doublers were added after the budget was set. Sharing the gate drivers of the two
 CMFBs and the two integrators would remove 50.

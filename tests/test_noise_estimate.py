@@ -9,7 +9,7 @@ import pytest
 from noise_estimate import (band_power, device_totals, folded_white, group_totals, ktc_power, rms_total, shares,
                             unity_frequency, white_level)
 
-LOG = pathlib.Path(__file__).resolve().parent / "cases" / "noise_print_all.log"
+LOG = pathlib.Path(__file__).resolve().parent / "cases" / "noise_print_all.txt"
 BAND = np.geomspace(0.1, 500, 75)
 DEVICE = re.compile(r"n\.\w+\.\w+\.(nsg13_lv_[np]mos|nr1)")
 
