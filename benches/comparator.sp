@@ -27,6 +27,7 @@ xlatch outn outp q q_b vdd 0 srlatch
 .ic v(q)=0 v(q_b)={vdd}
 
 .control
+set num_threads=1
 save v(xcmp.lp) v(xcmp.ln) v(vdd) v(clk) v(q) v(outp) v(outn) v(inp) v(inn) v(sinp) v(sinn)
 
 * Cap the step at 5 ns, because a 0.1 us cap gave decisions at +-2 mV that were not monotonic.

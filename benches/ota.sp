@@ -4,6 +4,9 @@ OTA loop gain in the integrator networks
 
 * backward Euler, because gear-2 stalls at the clock edges of the full loop
 .option maxord=1
+* 20 fF of wire load on every node, as in the whole-modulator benches: it keeps the
+* kit's PSP iterates bounded in the clocked transient and stays in the ac loops
+.option cshunt=2e-14
 
 .param vdd=1.0 vrefp=0.8 vrefn=0.3
 .param tclk=15.625u vcmin=0.55 clkdc=0 vadd=0 ra=1e12 rb1=1e12 rb2=1e12

@@ -38,6 +38,7 @@ xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmo vbref ibias2 ph1 ph1_b ph1d ph1d_b
 
 * clean run, then the same mismatch draw with 10 mV of ripple
 .control
+set num_threads=1
 save v1p v1n
 set filetype=binary
 tran 0.2u 1.5m 0 0.2u uic

@@ -46,6 +46,7 @@ rsink2 out2 sink2 100k
 rsink3 out3 sink3 100k
 
 .control
+set num_threads=1
 save vdd ph1d in1 in2 in3 out1 out2 out3 sink1 sink2 sink3 xs1.gate xs2.gate xs3.gate
 tran 10n 126u 0 0.2u
 set filetype=binary

@@ -29,6 +29,7 @@ xmod vinp vinn vrefp vrefn clk dout vdd 0 modulator
 cout dout 0 10f
 
 .control
+set num_threads=1
 save xmod.d xmod.v1p xmod.v1n xmod.v2p xmod.v2n
 tran 0.2u 4.5m 0 0.2u uic
 set filetype=binary

@@ -30,6 +30,7 @@ cout dout 0 10f
 
 * every capacitor uncharged and the bias at zero current
 .control
+set num_threads=1
 save xmod.v1p xmod.v1n xmod.v2p xmod.v2n @n.xmod.xbias.xo1.nsg13_lv_pmos[ids]
 tran 0.2u 468.75u 0 0.2u uic
 set filetype=binary

@@ -150,19 +150,19 @@ All figures are from schematic runs of this revision: ``signoff run signoff/dums
      - 49.5
      - ota
    * - OTA loop phase margin, worst of four loops (deg)
-     - 71.8
-     - 67.7
-     - 70.7
+     - 75.2
+     - 77.8
+     - 74.2
      - ota
    * - CMFB loop phase margin, worse OTA (deg)
-     - 84.9
-     - 85.2
-     - 84.7
+     - 86.5
+     - 86.6
+     - 86.4
      - cmfb
    * - output common mode against VCMO, worse OTA (mV)
-     - 19.2
-     - 22.4
-     - 41.5
+     - 21.9
+     - 24.9
+     - 47.4
      - cmfb
    * - bootswitch Ron, 0.3 to 0.8 V (kOhm)
      - not run

@@ -138,3 +138,14 @@ Gate-bulk stress of the doubler NMOS
    zero. The falling node now moves first: the pump plate is driven from ph AND phd and the cross
    plate from ph NOR phd, so the boost line rises only after the cross node has fallen and falls
    before it rises. The worst device voltage of the modulator is now 1.203 V.
+
+Loop benches stalled at fast_hot after the doubler change
+   With the doubler edges ordered, the clocked transients of the ota and cmfb benches stopped with
+   "Timestep too small" at 114.25 us at fast_hot (trouble at node vdd), so neither bench gave a
+   loop figure there. The mechanism is the one of the whole-modulator stalls
+   above: these benches run the whole loop, clock generator and comparator included. Both benches
+   now set the same 20 fF wire-load option as the whole-modulator benches, and all three corners
+   run. The option stays in the ac steps as the estimate of the wire load on every node. Against
+   the last runs without it (which also had the earlier doubler), the worst OTA phase margin went
+   from 71.8, 67.7 and 70.7 deg to 75.2, 77.8 and 74.2 deg at typical, slow_cold and fast_hot, with
+   crossovers of 0.58 to 0.89 MHz; the gains did not move by more than 0.1 dB.

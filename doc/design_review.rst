@@ -29,7 +29,8 @@ and the requirements. Every figure named here comes from a schematic run unless 
        bootstrapped gates and the summing nodes are set only by leakage at DC.
      - The ota and cmfb benches find the operating point from a clocked transient first, then hold
        those nodes through 1 GH inductors for ``.ac``, with the switches frozen in the phase under
-       test.
+       test. Their clocked transient runs the whole loop, so both benches carry the 20 fF
+       wire-load option of the whole-modulator benches, without which it stops at fast_hot.
      - ota and cmfb benches, which print the output common mode of both steps; the phase-margin
        tests in ``tests/test_loopgain.py``
    * - DR3
@@ -144,8 +145,16 @@ all on the schematic with TMAX = 0.2 us, from the ``rusage`` of each ngspice run
      - 94 cycles
      -
      -
+   * - gear-2, reltol 1e-3, cshunt 20 fF, 20-cycle sine deck
+     - typical
+     - 11 cycles
+     - 47.9 s
+     - 3,863 and 52,690 Newton iterations (4.4 s and 351 points a cycle)
 
-The budget is 12 CPU-minutes, 2.5 s a cycle, so the finished run takes 2.9 times the budget. The
+The budget is 12 CPU-minutes, 2.5 s a cycle, so the finished run takes 2.9 times the budget.
+A looser tolerance is no way out: at reltol 1e-3 a cycle costs 4.4 s in place of 5.9 s (the same
+20-cycle deck at reltol 1e-4 took 117 s for 15,236 points), and the run stops after 11 cycles.
+About 700 of the points of each cycle fall within 0.25 us of the two clock edges. The
 long benches therefore keep ``minutes = 45``, and the density and psrr benches, which would need
 6 and 24 such runs, are left without the wire-load option until the run is cheaper. The modulator
 holds 364 MOS, 14 over the 350 planned: the ``xfollow`` device of each bootswitch and gate driver

@@ -53,7 +53,7 @@ def deck(title, body, control, options=()):
     header, netlist = setting("HEADER"), setting("NETLIST")
     levels = [f'.include "{ROOT / level}"' for level in LEVELS]
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', *levels, *options, body,
-                      ".control", *control, ".endc", ".end", ""])
+                      ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
 def simulate(folder, name, text):

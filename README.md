@@ -33,10 +33,10 @@ its row; `signoff run` in CI repeats them. Rows marked open are listed in `signo
 | function_typical: sine amplitude error | <= 0.02 FS | 0.0023 FS (fitted 0.5023 of 0.5) | typical | met |
 | function_corners: sine amplitude error | <= 0.02 FS | none at slow_cold (0.0023 typical, 0.0021 fast_hot) | slow_cold | open: the slow_cold transient stops after 94 of 288 cycles |
 | density_error at +-0.4 FS | <= 0.02 FS | none | all corners | open: its runs would take about 4 CPU-hours; also needs the extracted integrator1 |
-| psrr of the first OTA, 8 mismatch samples | >= 50 dB | none | all corners | open: its runs stop, and would take about 8 CPU-hours with the wire-load option |
+| psrr of the first OTA, 8 mismatch samples | >= 50 dB | none | all corners | open: its runs stop after 0.5 to 18 of 96 cycles, and would take about 8 CPU-hours with the wire-load option |
 | ota_gain | >= 40 dB | 47.8 dB (49.1 typical, 49.5 fast_hot) | slow_cold (OTA1) | met |
-| ota_phase_margin, worst of four loops | >= 60 deg | 67.7 deg (71.8 typical, 70.7 fast_hot) | slow_cold (OTA2, phi2) | met |
-| cmfb_phase_margin | >= 45 deg | 84.7 deg (84.9 typical, 85.2 slow_cold) | fast_hot (OTA2, phi1) | met |
+| ota_phase_margin, worst of four loops | >= 60 deg | 74.2 deg (75.2 typical, 77.8 slow_cold) | fast_hot (OTA2, phi1) | met |
+| cmfb_phase_margin | >= 45 deg | 86.4 deg (86.5 typical, 86.6 slow_cold) | fast_hot (OTA2, phi1) | met |
 | switch_ron, 0.3 to 0.8 V | <= 20 kOhm | 4.47 kOhm (2.93 to 4.47, 52 % variation) | slow_cold | met |
 | device_stress, +-0.8 FS from 50 Ohm | <= 1.3 V | 1.203 V (drain-source of a CMFB pass device) | fast_hot | met |
 | power, supply and references | <= 30 uW | 6.78 uW | typical | met |
