@@ -2,6 +2,8 @@
 
 import numpy as np
 
+import named
+
 
 def _response(freq, gain):
     """Check a frequency response and return it as arrays."""
@@ -61,10 +63,4 @@ def phase_margin(freq, loop_gain):
 
 def worst(margins):
     """Return (name, value) of the smallest of named margins."""
-    if not margins:
-        raise ValueError("no margins to choose from")
-    for name, value in margins.items():
-        if value is None or not np.isfinite(value):
-            raise ValueError(f"margin '{name}' is {value}")
-    name = min(margins, key=margins.get)
-    return name, float(margins[name])
+    return named.extreme(margins, "margin", largest=False)

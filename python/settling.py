@@ -2,6 +2,8 @@
 
 import numpy as np
 
+import named
+
 
 def settled_from(times, values, band):
     """Return the first instant after which every value stays within band of the last one."""
@@ -31,10 +33,4 @@ def settled_from(times, values, band):
 
 def slowest(settled):
     """Return (name, instant) of the latest of named settling instants."""
-    if not settled:
-        raise ValueError("no settling instants to choose from")
-    for name, value in settled.items():
-        if value is None or not np.isfinite(value):
-            raise ValueError(f"settling instant '{name}' is {value}")
-    name = max(settled, key=settled.get)
-    return name, float(settled[name])
+    return named.extreme(settled, "settling instant", largest=True)
