@@ -1,16 +1,28 @@
 # dumsd2 build and test
 
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(wildcard signoff/bootswitch.toml signoff/integrator1.toml signoff/dumsd2.toml)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+LAYOUT_SCRIPTS := layout/draw.py layout/bootswitch.py
 
-.PHONY: all build sim test pytest signoff plots clean
+.PHONY: all build layout sim test pytest signoff plots layout-plots rtl-check flow dcsweep crossings clean
 
 all: build
 
-# check the configurations and the measurement code
-build:
-	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+# draw the layouts, check the configurations and the measurement code
+build: layout
+	@for config in $(CONFIGS) sweeps/dcsweep.toml sweeps/crossings.toml; do signoff validate $$config || exit 1; done
 	$(PYTHON) -m compileall -q python
+
+# draw the layouts with the kit's PCells
+layout: build/layout/bootswitch.gds build/layout/integrator1.gds
+
+build/layout/bootswitch.gds: $(LAYOUT_SCRIPTS)
+	klayout -zz -r layout/bootswitch.py
+
+build/layout/integrator1.gds: $(LAYOUT_SCRIPTS) layout/integrator1.py
+	klayout -zz -r layout/integrator1.py
 
 # simulate the modulator at typical: bitstream density and sine fit
 sim: build
@@ -25,10 +37,26 @@ signoff: build
 
 test: pytest signoff
 
-# regenerate the datasheet plot of doc/
-plots: build
-	signoff sim signoff/dumsd2.toml ron --corner slow_cold --out build/plots_ron
-	$(PYTHON) python/plots.py build/plots_ron/spec/ron/slow_cold/ron.raw doc
+# run the decimator's Icarus bench and reset test
+rtl-check: build
+	signoff sim signoff/dumsd2.toml decimator --out build/decimator
+
+# take the decimator through the stock ihp-sg13g2 flow and time it
+flow: build
+	signoff sim signoff/dumsd2.toml flow --out build/flow
+
+# whole-modulator DC inputs and overload, outside CI (several CPU-hours)
+dcsweep: build
+	$(PYTHON) python/dcsweep.py 4
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: build
+	$(PYTHON) python/crossings.py
+
+# regenerate the layout pictures of doc/
+layout-plots: layout
+	$(PYTHON) python/layoutplot.py build/layout/bootswitch.gds doc/layout_bootswitch.png --width 600
+	$(PYTHON) python/layoutplot.py build/layout/integrator1.gds doc/layout_integrator1.png
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 * dumsd2 first-integrator PSRR testbench
-.include ../spice/integrator1.sp
-.include ../spice/integrator2.sp
+.include ../spice/gatelines.sp
 
 .param vdd=1.0 vrefp=0.8 vrefn=0.3
 .param tclk=15.625u vcmin=0.55 ripple=0
@@ -16,7 +15,7 @@ rrn vrns vrefn 1k
 xcdd vdd 0 cap_cmim w=81.6u l=81.6u
 xcrp vrefp 0 cap_cmim w=81.6u l=81.6u
 xcrn vrefn 0 cap_cmim w=81.6u l=81.6u
-vclk clks 0 pulse(0 {vdd} 0 5n 5n {tclk/2-5n} {tclk})
+vclk clks 0 pulse(0 {vdd} {tclk} 5n 5n {tclk/2-5n} {tclk})
 rclk clks clk 50
 
 * zero input, DAC toggled each cycle in the middle of phi1
@@ -31,21 +30,40 @@ rdb dbs d_b 1k
 
 xbias vdd 0 ibias1 ibias2 vbref vrefp vrefn vcm vcmo bias
 xclk clk ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 d d_b dp dp_b dn dn_b vdd 0 clockgen
-xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1 ph1_b ph1d ph1d_b
-+ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd 0 integrator1
-xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmo vbref ibias2 ph1 ph1_b ph1d ph1d_b
-+ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd 0 integrator2
+xlines vcm vcmo vbref ph1 ph1_b ph2 ph2_b ph2d ph2d_b boost1 boost2 gcm1 gcm2 gcmo gb1 gb2 vdd 0 gatelines
+xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1 ph1_b ph1d ph1d_b boost1
++ dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd 0 integrator1
 
-* clean run, then the same mismatch draw with 10 mV of ripple
+* second integrator's input network: sampling switches and Cs2, summing plate at vcm
+xs2ip v1p tp ph1d ph1d_b boost1 vdd 0 bootswitch
+xs2in v1n tn ph1d ph1d_b boost1 vdd 0 bootswitch
+xcs2p1 bp tp cap_cmim w=11.5u l=11.5u
+xcs2p2 bp tp cap_cmim w=11.5u l=11.5u
+xcs2n1 bn tn cap_cmim w=11.5u l=11.5u
+xcs2n2 bn tn cap_cmim w=11.5u l=11.5u
+xs2tp tp gcmo vcmo 0 sg13_lv_nmos w=0.5u l=0.13u
+xs2tn tn gcmo vcmo 0 sg13_lv_nmos w=0.5u l=0.13u
+xs2bp bp gcm1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+xs2bn bn gcm1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+xs2vp bp gcm2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+xs2vn bn gcm2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+xw2tp tp 0 cparasitic c=40f
+xw2tn tn 0 cparasitic c=40f
+xwv1p v1p 0 cparasitic c=20f
+xwv1n v1n 0 cparasitic c=20f
+
+* clean run, then the same mismatch draw with 10 mV of ripple, 8 + 64 cycles each
 .control
 set num_threads=1
 save v1p v1n
 set filetype=binary
-tran 0.2u 1.5m 0 0.2u uic
+tran 0.2u 1.125m 0 0.2u uic
 write psrr_clean.raw v1p v1n
+rusage all
 alterparam ripple=10m
 reset
-tran 0.2u 1.5m 0 0.2u uic
+tran 0.2u 1.125m 0 0.2u uic
 write psrr_ripple.raw v1p v1n
+rusage all
 .endc
 .end

@@ -1,10 +1,7 @@
 * dumsd2 sine testbench
-.include ../spice/integrator1.sp
+.include ../spice/gatelines.sp
 .include ../spice/integrator2.sp
 .include ../spice/modulator.sp
-
-* 20 fF of wire load on every node, which keeps the kit's PSP iterates bounded over 288 cycles
-.option cshunt=2e-14
 
 .param vdd=1.0 vrefp=0.8 vrefn=0.3
 .param tclk=15.625u fin=500 amp=0.125 vcmin=0.55
@@ -16,7 +13,7 @@ vrp vrps 0 {vrefp}
 rrp vrps vrefp 1k
 vrn vrns 0 {vrefn}
 rrn vrns vrefn 1k
-vclk clks 0 pulse(0 {vdd} 0 5n 5n {tclk/2-5n} {tclk})
+vclk clks 0 pulse(0 {vdd} {tclk} 5n 5n {tclk/2-5n} {tclk})
 rclk clks clk 50
 
 * -6 dBFS differential sine through 10 kOhm a side

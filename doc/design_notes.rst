@@ -118,18 +118,47 @@ Whole modulator
 
 Transient stalls of the whole modulator
    The whole modulator stopped with "Timestep too small" within the first 1 to 10 clock cycles at
-   every corner. A logging wrapper around the kit's PSP model showed the mechanism. A Newton
-   iterate on a node of a few fF in a fast or regenerative loop (gate lines, bootstrap nodes, the
-   doubler's cross pair, the comparator at its decision) runs away to tens or thousands of volts,
-   the model returns NaN there, and ngspice's OSDI load then linearises every retry around that
-   NaN, so no smaller step recovers. The kit's PSP has no limiting, and no ngspice option limits
-   the Newton step in a transient. The cell fixes above and a 10 pF decoupling capacitor on vdd
-   moved the stall later but did not remove it. The whole-modulator benches (sine, power, startup
-   and stress) therefore set ``cshunt = 20 fF``, a wire-load estimate on every circuit node, which
-   keeps the iterates bounded at the cost of about 1,000 time points a cycle. With it the 288-cycle
-   sine run finishes at typical, but at slow_cold it still stops after 94 cycles. The psrr and
-   density benches do not set it, because their 24 and 6 long runs would then take hours of CPU
-   (see the design review), so they still stop.
+   every corner. The kit's PSP has no limiting, so a Newton iterate on a node whose time constant
+   is far shorter than the time step runs away, and the model returns NaN there. ngspice's OSDI
+   interface then starts every retry from that failed iterate (it reads the last solution, not a
+   prediction), so no smaller step recovers. Two kinds of node set it off: logic stages with
+   edges of a few tens of ps against steps of 1 to 2 ns just after a clock edge, and regenerative
+   loops (comparator latch, SR latch) whose loop conductance passes through C/h while the supply
+   ramps or a decision regenerates. A first cure, 20 fF added to every node by ``cshunt``, hid the
+   output load of the OTAs and still stopped at slow_cold. It was removed. The clock generator's
+   logic, the SR latch and the comparator's output buffers are now drawn at L = 1 um and the line
+   drivers at L = 0.5 um into 60 fF line estimates, so every logic edge takes about 1 ns, and the
+   comparator latch is drawn at L = 2 um, so a decision regenerates over a few ns. The SR latch has
+   a gate capacitor to vdd that sets its power-up state, and the benches start the clock one period
+   after the supply ramp, so the comparator sits in reset while the supply rises. 24-cycle runs
+   then finish at every corner with no added load.
+
+Tolerances that still stall
+   With the cells above, reltol 1e-3 and 3e-4 still stopped within 1 to 11 cycles at typical and
+   fast_hot, while reltol 1e-4 with trtol 20 finished at every corner and cut the time points a
+   cycle from 720 to 450 against trtol 7. The configuration keeps reltol 1e-4 and trtol 20.
+
+Sequential transitions at each clock edge
+   A 24-cycle run with every node saved put about 150 time points in the first 50 ns after each
+   clock edge, spread over four bursts 20 ns apart: the phase, its delayed phase, the non-overlap
+   and the next phase. Phase 1d and phase 2d now rise with their phases (a pull-down clears the
+   delay node) and only their falling edges wait, the second clock inverter was removed, and the
+   delays were cut to about 8 ns (bottom plate) and 15 ns (non-overlap), so each edge has three
+   bursts.
+
+Gate lines shared by both integrators
+   Each integrator and CMFB had its own gate drivers, eleven in all. One driver a level and phase
+   now serves the whole modulator, five in all, each line with a 45 fF floorplan estimate. The
+   floating capacitor of the driver grew to 510 fF and its bottom-plate capacitor to 250 fF, so
+   the bottom plate still stays within 0.1 V of vss when the line takes its charge.
+
+Wire estimates in the drawn cells
+   The layout check refuses a schematic that holds wire-load elements, so the drawn cells
+   (bootswitch and integrator1, with the OTA and CMFB inside it) lost their estimates, and the
+   benches simulate their extracted netlists. The second integrator keeps its own estimates at its
+   level, but the few fF that the OTA and CMFB cells carried on their internal nodes (mirror, tail,
+   sensing-plate and Cs_cm bottom-plate nodes) are no longer in its simulation. The mirror and tail
+   nodes carry hundreds of fF of gate capacitance, so the loss there is small.
 
 Gate-bulk stress of the doubler NMOS
    At fast_hot the cross-coupled NMOS of both doublers saw 1.55 to 1.60 V from gate to bulk while
@@ -144,8 +173,8 @@ Loop benches stalled at fast_hot after the doubler change
    "Timestep too small" at 114.25 us at fast_hot (trouble at node vdd), so neither bench gave a
    loop figure there. The mechanism is the one of the whole-modulator stalls
    above: these benches run the whole loop, clock generator and comparator included. Both benches
-   now set the same 20 fF wire-load option as the whole-modulator benches, and all three corners
-   run. The option stays in the ac steps as the estimate of the wire load on every node. Against
-   the last runs without it (which also had the earlier doubler), the worst OTA phase margin went
-   from 71.8, 67.7 and 70.7 deg to 75.2, 77.8 and 74.2 deg at typical, slow_cold and fast_hot, with
-   crossovers of 0.58 to 0.89 MHz; the gains did not move by more than 0.1 dB.
+   set the same 20 fF wire-load option for a while, which raised the worst OTA phase margin from
+   71.8, 67.7 and 70.7 deg to 75.2, 77.8 and 74.2 deg at typical, slow_cold and fast_hot, so the
+   margins were judged on more output load than the estimate. The option is gone (see above), and
+   the loop benches are now one command bench that derives the open integrators from their
+   schematics and holds each settled node through one hold subcircuit.

@@ -19,6 +19,7 @@ CLOCK_PERIOD = benchrun.CLOCK_PERIOD
 WARMUP_CYCLES = benchrun.WARMUP_CYCLES
 SINE_FREQUENCY = 500.0
 SINE_AMPLITUDE = 0.125
+PSRR_WARMUP_CYCLES = 8
 PSRR_WINDOW_CYCLES = 64
 RIPPLE = 10e-3
 # The 1 GH hold inductors resonate with the node capacitances below a few kHz, so margins are read above.
@@ -42,7 +43,7 @@ def post_sine(folder):
 
 
 def post_psrr(folder):
-    instants = clocking.phase2_ends(PSRR_WINDOW_CYCLES, CLOCK_PERIOD, first=WARMUP_CYCLES)
+    instants = clocking.phase2_ends(PSRR_WINDOW_CYCLES, CLOCK_PERIOD, first=PSRR_WARMUP_CYCLES)
     records = []
     for name in ("psrr_clean", "psrr_ripple"):
         waves = benchrun.vectors(folder / f"{name}.raw", prefix="")

@@ -17,13 +17,11 @@ import rawfile  # noqa: E402
 import stress  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEVELS = ["spice/integrator1.sp", "spice/integrator2.sp", "spice/modulator.sp"]
+LEVELS = ["spice/gatelines.sp", "spice/integrator2.sp", "spice/modulator.sp"]
 CLOCK_PERIOD = 1 / 64e3
 WARMUP_CYCLES = 32
 WINDOW_CYCLES = 256
 MODULATOR_PORTS = "vinp vinn vrefp vrefn clk dout vdd 0"
-# 20 fF of wire load on every node, which keeps the kit's PSP iterates bounded
-WIRE_LOAD = ".option cshunt=2e-14"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                     r"no such vector|Unable to open|doAnalyses: .*(abort|fail)", re.M)
 
@@ -42,7 +40,7 @@ def sources(vdd, vrefp, vrefn, input_lines):
         f"vsup vdds 0 pwl(0 0 10u {vdd})", "rsup vdds vdd 1",
         f"vrp vrps 0 {vrefp}", "rrp vrps vrefp 1k",
         f"vrn vrns 0 {vrefn}", "rrn vrns vrefn 1k",
-        f"vclk clks 0 pulse(0 {vdd} 0 5n 5n {CLOCK_PERIOD / 2 - 5e-9:.6g} {CLOCK_PERIOD:.6g})", "rclk clks clk 50",
+        f"vclk clks 0 pulse(0 {vdd} {CLOCK_PERIOD:.6g} 5n 5n {CLOCK_PERIOD / 2 - 5e-9:.6g} {CLOCK_PERIOD:.6g})", "rclk clks clk 50",
         *input_lines,
         f"xmod {MODULATOR_PORTS} modulator", "cout dout 0 10f",
     ])
@@ -100,7 +98,7 @@ def run_density(folder):
     saved = "xmod.d xmod.v1p xmod.v1n xmod.v2p xmod.v2n"
     stop = (WARMUP_CYCLES + WINDOW_CYCLES) * CLOCK_PERIOD
     text = deck("dumsd2 density testbench", sources(vdd, vrefp, vrefn, inputs),
-                [f"save {saved}", f"tran 0.2u {stop:.6g} 0 0.2u uic", "set filetype=binary", f"write density.raw {saved}"])
+                [f"save {saved}", f"tran 0.2u {stop:.6g} 0 0.2u uic", "set filetype=binary", f"write density.raw {saved}", "rusage all"])
     simulate(folder, "density", text)
     waves = vectors(folder / "density.raw")
     bits = bitstream.sample_bits(waves["time"], waves["d"], bit_times(WARMUP_CYCLES + WINDOW_CYCLES), vdd / 2)
@@ -111,6 +109,33 @@ def run_density(folder):
     print(f"v2_start = {v2:.6g}")
     print(f"bit_density = {density:.6g}")
     print(f"error = {bitstream.density_error(density, level):.6g}")
+
+
+OVERLOAD_LEVEL = 0.9
+OVERLOAD_CYCLES = 64
+
+
+def run_overload(folder):
+    """0.9 of full scale for 64 cycles, then zero input for the warm-up and the window."""
+    vdd, vrefp, vrefn = (float(setting(name)) for name in ("VDD", "VREFP", "VREFN"))
+    print(f"overload: {OVERLOAD_LEVEL} of full scale for {OVERLOAD_CYCLES} cycles, then 0, at {setting('CORNER')}", flush=True)
+    half = OVERLOAD_LEVEL * (vrefp - vrefn) / 2
+    release = OVERLOAD_CYCLES * CLOCK_PERIOD
+    inputs = [f"vip vips 0 pwl(0 {0.55 + half:.6g} {release:.6g} {0.55 + half:.6g} {release + 1e-6:.6g} 0.55)", "rip vips vinp 10k",
+              f"vin vins 0 pwl(0 {0.55 - half:.6g} {release:.6g} {0.55 - half:.6g} {release + 1e-6:.6g} 0.55)", "rin vins vinn 10k"]
+    saved = "xmod.d xmod.v1p xmod.v1n xmod.v2p xmod.v2n"
+    cycles = OVERLOAD_CYCLES + WARMUP_CYCLES + WINDOW_CYCLES
+    text = deck("dumsd2 overload testbench", sources(vdd, vrefp, vrefn, inputs),
+                [f"save {saved}", f"tran 0.2u {cycles * CLOCK_PERIOD:.6g} 0 0.2u uic", "set filetype=binary",
+                 f"write overload.raw {saved}", "rusage all"])
+    simulate(folder, "overload", text)
+    waves = vectors(folder / "overload.raw")
+    bits = bitstream.sample_bits(waves["time"], waves["d"], bit_times(cycles), vdd / 2)
+    overloaded = bitstream.density(bits[:OVERLOAD_CYCLES])
+    density = bitstream.density(bits[OVERLOAD_CYCLES + WARMUP_CYCLES:])
+    print(f"overload_density = {overloaded:.6g}")
+    print(f"bit_density = {density:.6g}")
+    print(f"error = {bitstream.density_error(density, 0.0):.6g}")
 
 
 def run_stress(folder):
@@ -128,7 +153,7 @@ def run_stress(folder):
         name = f"stress_{'plus' if level > 0 else 'minus'}"
         saves = [f"save {' '.join(nodes[first:first + 40])}" for first in range(0, len(nodes), 40)]
         text = deck("dumsd2 device stress testbench", sources(vdd, vrefp, vrefn, inputs),
-                    [*saves, f"tran 0.2u {stop:.6g} 0 0.2u uic", "set filetype=binary", f"write {name}.raw"], [WIRE_LOAD])
+                    [*saves, f"tran 0.2u {stop:.6g} 0 0.2u uic", "set filetype=binary", f"write {name}.raw", "rusage all"])
         simulate(folder, name, text)
         waves = vectors(folder / f"{name}.raw", prefix="")
         bits = bitstream.sample_bits(waves["time"], waves["xmod.d"], bit_times(WARMUP_CYCLES + 16), vdd / 2)[WARMUP_CYCLES:]
@@ -210,10 +235,10 @@ def run_noise(folder):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("density", "stress", "noise"):
-        raise SystemExit("usage: benchrun.py density|stress|noise")
-    folder = pathlib.Path(setting("DIR"))
-    {"density": run_density, "stress": run_stress, "noise": run_noise}[sys.argv[1]](folder)
+    benches = {"density": run_density, "overload": run_overload, "stress": run_stress, "noise": run_noise}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        raise SystemExit(f"usage: benchrun.py {'|'.join(benches)}")
+    benches[sys.argv[1]](pathlib.Path(setting("DIR")))
 
 
 if __name__ == "__main__":

@@ -12,9 +12,4 @@ xlift pg clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ lifts the pass device's gate 
 xguard gate vdd mid vss sg13_lv_nmos w=0.6u l=0.13u $ cascode that holds the pull-down's drain under vdd
 xoff mid clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum length leaks least in this kit, 0.26 nA at ff and 70 C where L = 1u leaked 3 nA
 xcap top bot cap_cmim w=10u l=10u $ 150 fF, ten times the gate-side load, droop well under 0.1 V
-xbotpar bot vss cparasitic c=15f $ bottom-plate parasitic, 10% of the capacitor
-xtoppar top vss cparasitic c=2f $ local wire
-xpgpar pg vss cparasitic c=1f $ local wire
-xmidpar mid vss cparasitic c=1f $ local wire
-xgatepar gate vss cparasitic c=2f $ local wire
 .ends bootswitch

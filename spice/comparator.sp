@@ -10,10 +10,10 @@ xinp dp inp tail vss sg13_lv_nmos w=8u l=0.5u ng=4 $ 4 um2 a side keeps the thre
 xinn dn inn tail vss sg13_lv_nmos w=8u l=0.5u ng=4 $ matched to xinp
 
 * cross-coupled latch
-xlnp ln lp dp vss sg13_lv_nmos w=1u l=0.5u $ long enough that its threshold mismatch adds little once divided by the integration gain
-xlnn lp ln dn vss sg13_lv_nmos w=1u l=0.5u $ matched to xlnp
-xlpp ln lp vdd vdd sg13_lv_pmos w=1u l=0.5u $ same area as the NMOS latch
-xlpn lp ln vdd vdd sg13_lv_pmos w=1u l=0.5u $ matched to xlpp
+xlnp ln lp dp vss sg13_lv_nmos w=1u l=2u $ long latch: its threshold mismatch adds little, and regeneration takes a few ns, so no time step jumps a whole decision
+xlnn lp ln dn vss sg13_lv_nmos w=1u l=2u $ matched to xlnp
+xlpp ln lp vdd vdd sg13_lv_pmos w=1u l=2u $ same area as the NMOS latch
+xlpn lp ln vdd vdd sg13_lv_pmos w=1u l=2u $ matched to xlpp
 
 * reset while clk is low
 xrop lp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ precharges 3 fF within a few ns
@@ -32,13 +32,13 @@ xwdn dn vss cparasitic c=1f $ drain junction wire
 * output buffers
 * Buffer both latch nodes because a load that follows the last decision (the SR latch's gates)
 * gives a hysteresis of several mV.
-xbpn1 bp lp vss vss sg13_lv_nmos w=0.3u l=0.13u $ small gate load on the latch node
-xbpp1 bp lp vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small gate load on the latch node
-xbpn2 outp bp vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives the SR latch
-xbpp2 outp bp vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives the SR latch
-xbnn1 bn ln vss vss sg13_lv_nmos w=0.3u l=0.13u $ matched to xbpn1
-xbnp1 bn ln vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ matched to xbpp1
-xbnn2 outn bn vss vss sg13_lv_nmos w=0.5u l=0.13u $ matched to xbpn2
-xbnp2 outn bn vdd vdd sg13_lv_pmos w=1u l=0.13u $ matched to xbpp2
+xbpn1 bp lp vss vss sg13_lv_nmos w=0.3u l=0.5u $ small gate load on the latch node
+xbpp1 bp lp vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ small gate load on the latch node
+xbpn2 outp bp vss vss sg13_lv_nmos w=0.3u l=1u $ drives the SR latch at L = 1 um, edges of about 1 ns
+xbpp2 outp bp vdd vdd sg13_lv_pmos w=0.6u l=1u $ drives the SR latch at L = 1 um, edges of about 1 ns
+xbnn1 bn ln vss vss sg13_lv_nmos w=0.3u l=0.5u $ matched to xbpn1
+xbnp1 bn ln vdd vdd sg13_lv_pmos w=0.5u l=0.5u $ matched to xbpp1
+xbnn2 outn bn vss vss sg13_lv_nmos w=0.3u l=1u $ matched to xbpn2
+xbnp2 outn bn vdd vdd sg13_lv_pmos w=0.6u l=1u $ matched to xbpp2
 
 .ends comparator

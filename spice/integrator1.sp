@@ -1,7 +1,6 @@
-* first integrator
-.subckt integrator1_open inp inn outp outn vrefp vrefn vcm vcmo vbref ibias
-+ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
-+ gn gp xn xp cmo cmfb
+* First integrator
+.subckt integrator1 inp inn outp outn vrefp vrefn vcm vcmo vbref ibias
++ ph1 ph1_b ph1d ph1d_b boost1 dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd vss
 
 * input sampling, bottom-plate phase
 xsip inp ap ph1d ph1d_b boost1 vdd vss bootswitch
@@ -24,8 +23,6 @@ xcsn3 sn an cap_cmim w=12.85u l=12.85u $ unit of Cs1
 xcsn4 sn an cap_cmim w=12.85u l=12.85u $ unit of Cs1
 
 * summing-plate switches at the common-mode level
-xgd1 vcm gcm1 ph1 ph1_b boost1 vdd vss gatedrive
-xgd2 vcm gcm2 ph2 ph2_b boost2 vdd vss gatedrive
 xs2p sp gcm1 vcm vss sg13_lv_nmos w=1u l=0.13u $ Vgs = vdd, a few kOhm
 xs2n sn gcm1 vcm vss sg13_lv_nmos w=1u l=0.13u $ same
 xs4p sp gcm2 xp vss sg13_lv_nmos w=1u l=0.13u $ Vgs = vdd at the virtual ground
@@ -66,23 +63,6 @@ xcin15 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
 xcin16 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
 
 * amplifier and common-mode loop
-xota gn gp outp outn cmo ibias vdd vss ota
-xcm outp outn cmfb vcmo vbref ph1 ph1_b ph2 ph2_b boost1 boost2 vdd vss cmfb
-
-* estimated wire and bottom-plate loads
-xwap ap vss cparasitic c=100f
-xwan an vss cparasitic c=100f
-xwsp sp vss cparasitic c=5f
-xwsn sn vss cparasitic c=5f
-xwxp xp vss cparasitic c=10f
-xwxn xn vss cparasitic c=10f
-xwop outp vss cparasitic c=400f
-xwon outn vss cparasitic c=400f
-.ends integrator1_open
-
-* closed loop: the OTA gates on the summing nodes, its sink gates on the CMFB output
-.subckt integrator1 inp inn outp outn vrefp vrefn vcm vcmo vbref ibias ph1 ph1_b ph1d ph1d_b
-+ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
-xnet inp inn outp outn vrefp vrefn vcm vcmo vbref ibias ph1 ph1_b ph1d ph1d_b
-+ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss xn xp xn xp cmfb cmfb integrator1_open
+xota xn xp outp outn cmfb ibias vdd vss ota
+xcm outp outn cmfb vcmo vbref gb1 gcmo gb2 ph1 ph1_b boost1 vdd vss cmfb
 .ends integrator1

@@ -1,16 +1,10 @@
-* second integrator
-.subckt integrator2_open inp inn outp outn vrefp vrefn vcm vcmo vbref ibias
-+ ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
-+ gn gp xn xp cmo cmfb
+* Second integrator
+.subckt integrator2 inp inn outp outn vrefp vrefn vcm vcmo vbref ibias
++ ph1 ph1_b ph1d ph1d_b boost1 dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd vss
 
 * sampling of v1, bottom-plate phase
 xsip inp tp ph1d ph1d_b boost1 vdd vss bootswitch
 xsin inn tn ph1d ph1d_b boost1 vdd vss bootswitch
-
-* common-mode level drivers
-xgd1 vcm gcm1 ph1 ph1_b boost1 vdd vss gatedrive
-xgd2 vcm gcm2 ph2 ph2_b boost2 vdd vss gatedrive
-xgd3 vcmo gcmo ph2d ph2d_b boost2 vdd vss gatedrive
 
 * Cs2 input plate to VCMO in phi2
 xs3p tp gcmo vcmo vss sg13_lv_nmos w=0.5u l=0.13u $ 0.4 pF settles in ns
@@ -49,25 +43,20 @@ xcin3 xn outn cap_cmim w=11.5u l=11.5u $ unit of Ci2
 xcin4 xn outn cap_cmim w=11.5u l=11.5u $ unit of Ci2
 
 * amplifier and common-mode loop
-xota gn gp outp outn cmo ibias vdd vss ota
-xcm outp outn cmfb vcmo vbref ph1 ph1_b ph2 ph2_b boost1 boost2 vdd vss cmfb
+xota xn xp outp outn cmfb ibias vdd vss ota
+xcm outp outn cmfb vcmo vbref gb1 gcmo gb2 ph1 ph1_b boost1 vdd vss cmfb
 
 * estimated wire and bottom-plate loads
+* The extracted first integrator carries 77 fF on each sampling plate, 220 fF on each summing
+* node and 330 fF on each output for 40 units; these scale its wiring to the 14 units here.
 xwtp tp vss cparasitic c=40f
 xwtn tn vss cparasitic c=40f
 xwdp dap vss cparasitic c=20f
 xwdn dan vss cparasitic c=20f
-xwbp bp vss cparasitic c=5f
-xwbn bn vss cparasitic c=5f
-xwxp xp vss cparasitic c=5f
-xwxn xn vss cparasitic c=5f
-xwop outp vss cparasitic c=80f
-xwon outn vss cparasitic c=80f
-.ends integrator2_open
-
-* closed loop: the OTA gates on the summing nodes, its sink gates on the CMFB output
-.subckt integrator2 inp inn outp outn vrefp vrefn vcm vcmo vbref ibias ph1 ph1_b ph1d ph1d_b
-+ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss
-xnet inp inn outp outn vrefp vrefn vcm vcmo vbref ibias ph1 ph1_b ph1d ph1d_b
-+ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss xn xp xn xp cmfb cmfb integrator2_open
+xwbp bp vss cparasitic c=27f
+xwbn bn vss cparasitic c=27f
+xwxp xp vss cparasitic c=77f
+xwxn xn vss cparasitic c=77f
+xwop outp vss cparasitic c=115f
+xwon outn vss cparasitic c=115f
 .ends integrator2

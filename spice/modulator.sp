@@ -25,21 +25,23 @@ xcdd4 vdd vss cap_cmim w=40.8u l=40.8u $ unit
 xbias vdd vss ibias1 ibias2 vbref vrefp vrefn vcm vcmo bias
 xclk clk ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 d d_b dp dp_b dn dn_b vdd vss clockgen
 
+xlines vcm vcmo vbref ph1 ph1_b ph2 ph2_b ph2d ph2d_b boost1 boost2 gcm1 gcm2 gcmo gb1 gb2 vdd vss gatelines
+
 * loop filter
-xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1 ph1_b ph1d ph1d_b
-+ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss integrator1
-xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmo vbref ibias2 ph1 ph1_b ph1d ph1d_b
-+ ph2 ph2_b ph2d ph2d_b boost1 boost2 dp dp_b dn dn_b vdd vss integrator2
+xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1 ph1_b ph1d ph1d_b boost1
++ dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd vss integrator1
+xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmo vbref ibias2 ph1 ph1_b ph1d ph1d_b boost1
++ dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd vss integrator2
 
 * quantizer
 xcmp v2p v2n ph1 cmpp cmpn vdd vss comparator
 xlat cmpn cmpp d d_b vdd vss srlatch
 
 * output
-xbo1 dout_b d vss vss sg13_lv_nmos w=0.3u l=0.13u $ output buffer, keeps the pin load off the latch
-xbo2 dout_b d vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ same
-xbo3 dout dout_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ drives the decimator input and wire
-xbo4 dout dout_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ same
+xbo1 dout_b d vss vss sg13_lv_nmos w=0.3u l=1u $ output buffer, keeps the pin load off the latch
+xbo2 dout_b d vdd vdd sg13_lv_pmos w=0.6u l=1u $ same
+xbo3 dout dout_b vss vss sg13_lv_nmos w=0.6u l=0.5u $ drives the decimator input and wire
+xbo4 dout dout_b vdd vdd sg13_lv_pmos w=1.2u l=0.5u $ same
 
 * estimated wire loads
 xwinp inp vss cparasitic c=10f

@@ -22,8 +22,4 @@ xcsp outp cmfb mp vss sg13_lv_nmos w=16u l=2u ng=4 $ 40 times the bottom W/L, li
 xskn mn cmfb vss vss sg13_lv_nmos w=2u l=10u $ matches xskp
 xcsn outn cmfb mn vss sg13_lv_nmos w=16u l=2u ng=4 $ matches xcsp
 
-* estimated wire loads
-xwdp dp vss cparasitic c=2f $ local mirror node
-xwdn dn vss cparasitic c=2f $ local mirror node
-xwt tail vss cparasitic c=2f $ local tail node
 .ends ota

@@ -149,7 +149,7 @@ def test_modulator_with_repeated_cells():
     spice = pathlib.Path(__file__).resolve().parent.parent / "spice"
     cells = [(spice / f"{name}.sp").read_text() for name in
              ("bootswitch", "gatedrive", "clockgen", "ota", "cmfb", "bias", "comparator", "srlatch")]
-    levels = [(spice / f"{name}.sp").read_text() for name in ("integrator1", "integrator2", "modulator")]
+    levels = [(spice / f"{name}.sp").read_text() for name in ("gatelines", "integrator1", "integrator2", "modulator")]
     top = "xmod vinp vinn vrefp vrefn clk dout vdd 0 modulator"
     once = flatten("\n".join(cells + levels), top)
 
@@ -158,4 +158,4 @@ def test_modulator_with_repeated_cells():
         twice = flatten("\n".join(cells + cells[:2] + levels), top)
     print(f"{len(twice)} MOS devices in the modulator")
     assert [device.path for device in twice] == [device.path for device in once]
-    assert {"xmod.xbo1", "xmod.xcmp.xtail", "xmod.xint1.xnet.xota.xinp"} <= {device.path for device in twice}
+    assert {"xmod.xbo1", "xmod.xcmp.xtail", "xmod.xint1.xota.xinp", "xmod.xlines.xdcm1.xpass"} <= {device.path for device in twice}

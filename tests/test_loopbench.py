@@ -1,0 +1,47 @@
+"""Open integrators and holds of the loop benches"""
+
+import pytest
+
+import loopbench
+
+
+@pytest.fixture
+def integrator(tmp_path, monkeypatch):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    monkeypatch.setattr(loopbench.benchrun, "ROOT", tmp_path)
+    return spice
+
+
+def test_open_level_brings_out_the_loop_nodes(integrator):
+    (integrator / "integ.sp").write_text(
+        "* test integrator\n.subckt integ inp inn outp outn ibias vdd vss\n\n"
+        "xci xp outp cap_cmim w=10u l=10u\n"
+        "xota xn xp outp outn cmfb ibias vdd vss ota\n"
+        "xcm outp outn cmfb vdd vss cmfb\n.ends integ\n")
+    text = loopbench.open_level("integ", "xw outp vss cparasitic c=1f")
+    print(text)
+    assert text.startswith(".subckt integ_open inp inn outp outn ibias vdd vss\n+ gn gp xn xp cmo cmfb")
+    assert "xota gn gp outp outn cmo ibias vdd vss ota" in text
+    assert "xcm outp outn cmfb vdd vss cmfb" in text
+    assert "xw outp vss cparasitic c=1f" in text
+    assert text.rstrip().endswith(".ends integ_open")
+
+
+def test_open_level_without_the_amplifier_line_fails(integrator):
+    (integrator / "integ.sp").write_text(".subckt integ a b\n\nxota a b c ota\n.ends integ\n")
+    with pytest.raises(SystemExit, match="no 'xota xn xp"):
+        loopbench.open_level("integ")
+
+
+def test_open_level_of_a_missing_subcircuit_fails(integrator):
+    (integrator / "integ.sp").write_text("* nothing here\n")
+    with pytest.raises(SystemExit, match="no subcircuit integ"):
+        loopbench.open_level("integ")
+
+
+def test_holds_close_only_the_named_nodes():
+    lines = loopbench.hold_lines({"xn1": 0.55, "gcm1": 1.5, "gcm2": 0.25}, {"xn1", "gcm1"})
+    print("\n".join(lines))
+    assert lines == ["xhold0 xn1 hold value=0.55 r=1", "xhold1 gcm1 hold value=1.5 r=1",
+                     "xhold2 gcm2 hold value=0.25 r=1e+12"]
