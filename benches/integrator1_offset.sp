@@ -16,7 +16,7 @@ rrn vrns vrefn 1k
 xcdd vdd 0 cap_cmim w=81.6u l=81.6u
 xcrp vrefp 0 cap_cmim w=81.6u l=81.6u
 xcrn vrefn 0 cap_cmim w=81.6u l=81.6u
-vclk clks 0 pulse(0 {vdd} 0 5n 5n {tclk/2-5n} {tclk})
+vclk clks 0 pulse(0 {vdd} {tclk} 5n 5n {tclk/2-5n} {tclk})
 rclk clks clk 50
 
 * zero input, DAC toggled each cycle in the middle of phi1
@@ -53,7 +53,7 @@ xw2tn tn 0 cparasitic c=40f
 xwv1p v1p 0 cparasitic c=20f
 xwv1n v1n 0 cparasitic c=20f
 
-* 8 cycles to settle the common mode, then 16 cycles of toggled references
+* clock from one period after the supply ramp starts, 7 cycles to settle, then 16 cycles of toggled references
 .control
 set num_threads=1
 save v1p v1n

@@ -4,7 +4,7 @@ Design review
 The architecture of dumsd2 was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. The table keeps each case that held, its severity, the fix and the test or
 run that covers it. A second set of cases (R1 to R3) came from a later reading of the architecture
-and the requirements. Every figure named here comes from a schematic run unless it says otherwise.
+and the requirements, and a third (DR11 to DR14) from the review of the first whole-modulator runs. Every figure named here comes from a schematic run unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -108,6 +108,36 @@ and the requirements. Every figure named here comes from a schematic run unless 
      - The first integrator is not drawn yet. Once it is, density_error is run at every corner with
        the extracted integrator1 in the modulator, and the CPU budget of that run is measured.
      - listed in ``signoff/pending`` under ``integrator1-layout`` and ``density_error-extracted``
+   * - DR11
+     - high
+     - CI budget. psrr (24 samples), density (6 runs) and sine (3 runs) alone used up the CI
+       budget before the other benches, the model, the flow and the fault reruns were counted.
+     - A cost table of every long run at each corner, with its CPU, time points and Newton
+       iterations, kept current from the runs (below), against 240 CPU-minutes for CI.
+     - the table below; every long bench prints ``rusage`` at the end of its log
+   * - DR12
+     - high
+     - Per-run budget. 288 cycles in 10 CPU-minutes allows 2 s and about 400 time points a cycle at
+       about 300 MOS, where the first landing took 7.1 s and 1,056 points a cycle at 364 MOS.
+     - Five shared gate drivers in place of eleven (304 MOS), delayed phases that rise with their
+       phases, slow logic edges, trtol 20. See the table below for what was reached.
+     - the sine bench's ``rusage`` at typical, recorded below with points and iterations
+   * - DR13
+     - medium
+     - Shared gate lines. A line that runs past the 40-unit array to the second integrator and
+       both CMFBs (about 300 um) pushes the driver's bottom plate below vss when it takes its
+       charge, which overstresses the start device at fast_hot.
+     - Each shared line carries a 45 fF wire estimate, and each driver a 510 fF floating capacitor
+       and a 250 fF bottom-plate capacitor to vss.
+     - device_stress at fast_hot with the shared lines and their estimates
+   * - DR14
+     - high
+     - A blanket load hides loop faults. 20 fF on every node also loads the OTA outputs and raised
+       the worst phase margin by 3 to 10 deg.
+     - No blanket option in any bench. The drawn cells are simulated from their extractions, the
+       others carry per-node estimates, and the open integrators of the loop bench carry the
+       wiring that the first integrator's extraction gives.
+     - ota and cmfb benches at every corner, with no blanket option
 
 Cost of the whole-modulator run
 -------------------------------

@@ -66,10 +66,13 @@ REFERENCE_P = [
     ("xrnp", "pmos", "2u", "0.13u", "vrefp", "an", "dn_b"),
 ]
 
-# Tracks run bottom first. Every summing-node track has quiet DC neighbours, the same kind on both sides.
+# Tracks run bottom first. The p and n nets of the summing group mirror about vcm, so every net
+# sees the same kind of neighbour as its mate, and the supply keeps to the far edge. A supply-dependent
+# switch charge is common mode only while both sides load it equally: 24 fF more on xp than on xn,
+# and the supply beside xn alone, cost 20 dB of PSRR.
 GLOBAL = ["boost1", "inp", "inn", "ph1d", "ph1d_b", "ph1", "ph1_b", "tail", "odp", "odn", "omp", "omn", "tp", "tn",
-          "bp", "cmfb", "bn", "outp", "outn", "vrefn", "ap", "vrefp", "an", "vss", "xp", "vcmo", "sp", "vcm", "sn",
-          "vbref", "xn", "vdd", "ibias"]
+          "bp", "cmfb", "bn", "vss", "vcmo", "outp", "xp", "sp", "ap", "vrefp", "vcm", "vrefn", "an", "sn", "xn", "outn",
+          "vbref", "ibias", "vdd"]
 LOWER = ["xp", "ibias", "xn", "cmfb", "odp", "odn", "dn", "dp", "dp_b", "dn_b", "gcm1", "gcm2", "gb1", "gb2", "gcmo"]
 SPINES = ["ibias", "odp", "odn", "cmfb"]
 PAIR_SPINES = ["xp", "xn"]

@@ -11,9 +11,9 @@ xlift pg clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ lifts the pass device's gate 
 xguard gate vdd mid vss sg13_lv_nmos w=0.6u l=0.13u $ cascode that holds the pull-down's drain under vdd
 xoff mid clk_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum length leaks least in this kit, 0.26 nA at ff and 70 C where L = 1u leaked 3 nA
 xcap top bot cap_cmim w=18.5u l=18.5u $ 510 fF, about ten times a shared line of 300 um and its gates
-xbotpar bot vss cparasitic c=51f $ bottom-plate parasitic, 10% of the capacitor
+xbotpar bot vss cparasitic c=20f $ bottom-plate parasitic and wiring, scaled from the drawn bootswitch
 xbotcap bot vss cap_cmim w=13u l=13u $ 250 fF, five times the line, holds the bottom plate within 0.1 V of vss while the line takes its charge
-xtoppar top vss cparasitic c=2f $ local wire
-xpgpar pg vss cparasitic c=1f $ local wire
-xmidpar mid vss cparasitic c=1f $ local wire
+xtoppar top vss cparasitic c=7f $ wiring of the drawn bootswitch core, from its extraction
+xpgpar pg vss cparasitic c=10f $ same, pg runs past the plate and the supply
+xmidpar mid vss cparasitic c=1.5f $ same
 .ends gatedrive
