@@ -51,7 +51,13 @@ dcsweep: build
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: build
-	$(PYTHON) python/crossings.py
+	$(PYTHON) python/crossings.py -j 2
+
+# regenerate the datasheet plots of doc/ (doc/dcsweep.csv comes from make dcsweep)
+plots: build
+	signoff sim signoff/dumsd2.toml ron --corner slow_cold --out build/plots/ron
+	signoff sim signoff/dumsd2.toml ota --corner typical --out build/plots/ota
+	$(PYTHON) python/plots.py --ron build/plots/ron --ota build/plots/ota --dcsweep doc/dcsweep.csv --model build/plots/model --doc doc
 
 # regenerate the layout pictures of doc/
 layout-plots: layout

@@ -2,10 +2,15 @@ dumsd2 datasheet
 ================
 
 dumsd2 converts a differential input of +-0.5 V (each side 0.3 to 0.8 V) into a single-bit
-stream at 64 kHz, whose density over a 500 Hz band follows the input. You decimate the stream
-by 64 with a sinc3 filter to get the signal. The figures below come from schematic simulations
-with the kit's models, junction areas from the kit's MOS wrapper and estimated wire loads. No
-layout has been drawn yet, so no figure is from an extracted netlist.
+stream at 64 kHz, whose density over a 500 Hz band follows the input. You decimate the stream by
+64 with the sinc3 filter of ``rtl/`` and get a 20-bit word at 1 kHz. The modulator runs from the
+SoC core supply of 0.9 to 1.1 V, and every switch that sits near mid-rail is bootstrapped, so no
+transmission gate is needed at that supply.
+
+Each figure below names the run that made it and says whether it comes from the model, the
+schematic or the extracted layout. The first integrator and the bootstrapped switch are drawn, and
+every whole-modulator run simulates their extracted netlists beside the schematics of the other
+blocks.
 
 Pins
 ----
@@ -24,13 +29,18 @@ Pins
      - references of 0.8 V and 0.3 V, decoupled on chip by 10 pF each
    * - CLK
      - input
-     - 64 kHz clock, 0 V to VDD
+     - 64 kHz clock, 0 V to VDD; hold it low until VDD has settled
    * - DOUT
      - output
      - bitstream, 1 when the input is positive, valid while CLK is low
    * - VDD, VSS
      - supply
      - 0.9 to 1.1 V, decoupled on chip by 10 pF
+
+The decimator (``rtl/dumsd2_sinc3.sv``) takes DOUT on ``bit_in`` at the rising edge of its
+``clk``, the same 64 kHz clock. It has a synchronous active-low reset ``rst_n``, and ``valid`` is
+high for one clock after every 64th bit, when ``data`` (20 bits, signed, +-262,144 at full
+scale) holds the new word.
 
 Operating conditions
 --------------------
@@ -59,6 +69,16 @@ Operating conditions
      - 70 C
      - bcs
 
+The clock must start after the supply has settled. Every bench starts it one clock period after
+the start of a 10 us supply ramp, so that the comparator is in reset while the supply rises.
+
+Results
+-------
+
+RESULTS_TABLE
+
+PLOTS
+
 Blocks
 ------
 
@@ -68,157 +88,62 @@ Blocks
    * - cell
      - MOS
      - design values
-   * - bootswitch
+   * - bootswitch (drawn)
      - 11
-     - 0.8/0.13 um NMOS switch, 150 fF floating capacitor, minimum-length pull-down
+     - 0.8/0.13 um NMOS switch, 150 fF floating capacitor, minimum-length pull-down; 668 um2
    * - gatedrive
      - 10
-     - the bootstrap of bootswitch for a fixed level, 384 fF floating capacitor, drives up to 8 gates
+     - the bootstrap of bootswitch for a fixed level, 510 fF floating and 250 fF bottom-plate capacitors
+   * - gatelines
+     - 50
+     - five gatedrives, one a level and phase, each line with a 45 fF wire estimate
    * - clockgen
      - 68
-     - non-overlap and bottom-plate delays from 75 kOhm rppd and 384 fF, one doubler a phase
+     - logic at L = 1 um, line drivers at L = 0.5 um, bottom-plate delay about 8 ns, non-overlap about 15 ns, one doubler a phase
    * - ota
      - 12
      - current-mirror OTA, 10/10 um NMOS pair, self-cascoded sinks on the cmfb gate; 3 uA (OTA1), 2 uA (OTA2)
    * - cmfb
-     - 58
-     - Cc = Cs_cm = 300 fF, bootswitches on the outputs, fixed-level switches elsewhere
+     - 28
+     - Cc = Cs_cm = 300 fF, bootswitches on the outputs, shared fixed-level gate lines elsewhere
+   * - integrator1 (drawn)
+     - 70
+     - Cs1 = 1 pF, Ci1 = 4 pF a side in a 40-unit common-centroid array with a dummy ring; 386 x 143 um
+   * - integrator2
+     - 74
+     - Cs2 = 0.4 pF, Cd2 = 0.2 pF, Ci2 = 0.8 pF a side
    * - bias
      - 11
      - constant-gm core with 500 kOhm rppd and a start-up branch, 500 kOhm string for VCM and VCMO
    * - comparator
      - 19
-     - StrongARM with 8/0.5 um pair, output inverters
+     - StrongARM with an 8/0.5 um pair and a 1/2 um latch, output inverters
    * - srlatch
-     - 8
-     - NAND latch
+     - 9
+     - NAND latch with a gate capacitor that sets its power-up state
    * - modulator
-     - 364
-     - Cs1 = 1 pF, Ci1 = 4 pF, Cs2 = 0.4 pF, Cd2 = 0.2 pF, Ci2 = 0.8 pF a side
+     - 304
+     - the blocks above, 10 kOhm input resistors, 10 pF on each reference and on VDD
 
-Whole-modulator figures
------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - typical
-     - slow_cold
-     - fast_hot
-     - bench
-   * - sine amplitude error, 500 Hz at -6 dBFS, 256 cycles (full scale)
-     - 0.0023
-     - no value
-     - 0.0021
-     - sine
-   * - power from supply and references (uW)
-     - 6.78
-     - not run
-     - not run
-     - power
-   * - start-up after a 10 us supply ramp (us)
-     - 9.5
-     - 9.5
-     - 25.2
-     - startup
-   * - largest device voltage, +-0.8 of full scale from 50 Ohm (V)
-     - not run
-     - not run
-     - 1.203
-     - stress
-
-These come from ``signoff sim signoff/dumsd2.toml BENCH`` on the schematic of this revision.
-
-Block figures
--------------
-
-All figures are from schematic runs of this revision: ``signoff run signoff/dumsd2.toml``, and
-``signoff sim signoff/dumsd2.toml ota cmfb`` at each corner for the two margins.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - typical
-     - slow_cold
-     - fast_hot
-     - bench
-   * - OTA DC differential gain, worse OTA (dB)
-     - 49.1
-     - 47.8
-     - 49.5
-     - ota
-   * - OTA loop phase margin, worst of four loops (deg)
-     - 75.2
-     - 77.8
-     - 74.2
-     - ota
-   * - CMFB loop phase margin, worse OTA (deg)
-     - 86.5
-     - 86.6
-     - 86.4
-     - cmfb
-   * - output common mode against VCMO, worse OTA (mV)
-     - 21.9
-     - 24.9
-     - 47.4
-     - cmfb
-   * - bootswitch Ron, 0.3 to 0.8 V (kOhm)
-     - not run
-     - 2.93 to 4.47
-     - not run
-     - ron
-   * - bootstrapped gate droop over the on phase (mV)
-     - not run
-     - 1.7
-     - not run
-     - ron
-   * - comparator offset, 3 sigma of 8 samples (mV)
-     - 13.4
-     - not run
-     - not run
-     - comparator
-   * - comparator decision time for 1 mV (ns)
-     - 1.5 to 2.5
-     - not run
-     - not run
-     - comparator
-   * - in-band input noise, estimate (uV rms)
-     - 32.1
-     - 30.7
-     - 34.9
-     - noise
-   * - of which sampled kT/C of Cs1 (uV rms)
-     - 16.1
-     - 14.7
-     - 18.1
-     - noise
-   * - share of the PMOS loads and sources in the OTA noise (%)
-     - 80
-     - 80
-     - 81
-     - noise
-
-.. image:: bootswitch_gate.png
-   :alt: bootstrapped gate at three inputs, from the ron bench at slow_cold (schematic)
-
-The plot, made by ``make plots`` from the ron bench at slow_cold, shows the bootstrapped gate
-riding at about 0.8 V above each input through the on phase.
-
-The common-mode error comes from one VBREF serving two OTAs of different currents. The PMOS
-devices carry 80 % of the OTA's in-band noise, so the stretch noise row is missed until they grow.
+Noise
+-----
 
 The ``input_noise`` figure is an estimate from ``.noise`` of the first OTA and the sampled kT/C
-noise of Cs1. ngspice has no periodic noise analysis, so the noise of the clocked circuit itself is
-not simulated.
+noise of Cs1. ngspice has no periodic noise analysis and its devices are silent in a transient, so
+the noise of the clocked circuit itself is not simulated. The PMOS loads and sources of the OTA
+carry about 80 % of its in-band noise.
+
+Model and decimator
+-------------------
+
+The loop model (see the model page) takes the OTA gains, the kT/C noise of Cs1 and the comparator
+offset from block runs at the same corner, and gives the SNDR rows over 65,536 cycles. The
+decimator passes its self-checking Icarus bench against a direct sinc3 convolution of the model's
+bitstream and runs through the stock ihp-sg13g2 OpenROAD flow, timed at the kit's 1.08 V and
+1.32 V libraries with a 5 % derate (no 0.9 V library ships, so a 100 ns clock period is used as
+the margin for the slower supply).
 
 Open items
 ----------
 
-The whole-modulator transient runs only with a 20 fF wire-load estimate on every node (see the
-design notes), and at slow_cold it still stops after 94 of its 288 cycles. The density and PSRR
-benches do not carry that estimate, since their runs would take hours of CPU, so they have no
-value yet.
-The real-number model, the decimator and the layouts are not built yet. ``signoff/pending`` lists
-every open item.
+``signoff/pending`` lists every row that is not met, with its best figure.

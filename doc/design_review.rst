@@ -19,7 +19,7 @@ and the requirements, and a third (DR11 to DR14) from the review of the first wh
      - high
      - CPU time. A 288-cycle whole-modulator run with too many MOS and a small time step would take
        longer than its budget of 12 CPU-minutes, and CI longer than 30 minutes.
-     - At most 350 MOS (333 are used), one doubler per phase shared by every bootswitch and gate
+     - At most 350 MOS (304 are used), one doubler per phase shared by every bootswitch and gate
        driver of that phase, TMAX of 0.2 us, only measured nodes saved, ``minutes = 45`` on long
        benches. The measured cost is in the section below.
      - the sine bench prints ``rusage`` at the end of its log
@@ -29,8 +29,7 @@ and the requirements, and a third (DR11 to DR14) from the review of the first wh
        bootstrapped gates and the summing nodes are set only by leakage at DC.
      - The ota and cmfb benches find the operating point from a clocked transient first, then hold
        those nodes through 1 GH inductors for ``.ac``, with the switches frozen in the phase under
-       test. Their clocked transient runs the whole loop, so both benches carry the 20 fF
-       wire-load option of the whole-modulator benches, without which it stops at fast_hot.
+       test. Both are one command bench, ``python/loopbench.py``, with no blanket load.
      - ota and cmfb benches, which print the output common mode of both steps; the phase-margin
        tests in ``tests/test_loopgain.py``
    * - DR3
@@ -142,51 +141,67 @@ and the requirements, and a third (DR11 to DR14) from the review of the first wh
 Cost of the whole-modulator run
 -------------------------------
 
-DR1 asks for the CPU time and time points of one 288-cycle whole-modulator run at typical before
-any block is polished. The first runs did not finish: every transient of the whole modulator
-stopped with "Timestep too small" (see the design notes). These are the runs that were measured,
-all on the schematic with TMAX = 0.2 us, from the ``rusage`` of each ngspice run.
+Each long bench prints ngspice's ``rusage`` at the end of its log, and ``python/costtable.py``
+turns the logs of a signoff output folder into a table of CPU seconds, accepted and rejected time
+points and Newton iterations for every transient. The runs below were made while other runs
+shared the machine, so their CPU seconds read up to about 30 % high. All use the extracted first
+integrator and bootswitch unless they say schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - integration
+   * - run
      - corner
-     - reached
+     - cycles
      - CPU
-     - time points
-   * - gear-2, reltol 1e-4, clock from t = 0
+     - time points a cycle
+   * - first landing, schematic, 20 fF on every node, 364 MOS
      - typical
-     - 5.5 cycles
-     - 47.6 s
-     - 4,565 and 41,912 Newton iterations (8.7 s and 830 points a cycle)
-   * - backward Euler, reltol 1e-4, clock after the supply ramp
-     - fast_hot
-     - 22.5 cycles
-     - 924 s
-     - 113,234, of which 54,022 rejected (41 s a cycle)
-   * - gear-2, reltol 1e-4, cshunt 20 fF (the sine bench)
+     - 288
+     - 2,056 s
+     - 1,056
+   * - schematic, no blanket load, logic at L = 1 um, trtol 7 (attempt 1)
      - typical
-     - 288 cycles
-     - 2,056 s (34 min)
-     - 304,184 and 1,025,405 Newton iterations (7.1 s and 1,056 points a cycle)
-   * - the same
+     - 24
+     - 124 s (5.2 s a cycle)
+     - 723
+   * - schematic, delayed phases rising with their phases, trtol 20 (attempt 2)
+     - typical
+     - 288
+     - 1,102 s
+     - 460
+   * - the same with TMAX 0.5 us (attempt 3, not adopted: no gain)
+     - typical
+     - 24
+     - 92 s
+     - 420
+   * - ``signoff sim ... sine --corner slow_cold``
      - slow_cold
-     - 94 cycles
-     -
-     -
-   * - gear-2, reltol 1e-3, cshunt 20 fF, 20-cycle sine deck
+     - 288
+     - 1,251 s
+     - 438
+   * - ``signoff sim ... sine --corner fast_hot``
+     - fast_hot
+     - 288
+     - 1,231 s
+     - 444
+   * - ``make dcsweep``, dc_input -0.8
      - typical
-     - 11 cycles
-     - 47.9 s
-     - 3,863 and 52,690 Newton iterations (4.4 s and 351 points a cycle)
+     - 288
+     - 1,279 s
+     - 447
+   * - ``signoff sim ... psrr --samples 2``, one sample (two runs)
+     - typical
+     - 2 x 72
+     - 340 s
+     - 450
 
-The budget is 12 CPU-minutes, 2.5 s a cycle, so the finished run takes 2.9 times the budget.
-A looser tolerance is no way out: at reltol 1e-3 a cycle costs 4.4 s in place of 5.9 s (the same
-20-cycle deck at reltol 1e-4 took 117 s for 15,236 points), and the run stops after 11 cycles.
-About 700 of the points of each cycle fall within 0.25 us of the two clock edges. The
-long benches therefore keep ``minutes = 45``, and the density and psrr benches, which would need
-6 and 24 such runs, are left without the wire-load option until the run is cheaper. The modulator
-holds 364 MOS, 14 over the 350 planned: the ``xfollow`` device of each bootswitch and gate driver
-and the NAND and NOR gates of the doublers were added after the budget was set. Sharing the gate drivers of the two
-CMFBs and the two integrators would remove 50.
+The 288-cycle budget of 10 CPU-minutes is missed after the three recorded attempts above: the
+best figure is 1,102 s (18.4 CPU-minutes) at typical, about 4 s and 450 time points a cycle. About
+150 points fall in the 50 ns after each clock edge, where the phases, gate lines, doublers,
+DAC gates and the comparator switch in sequence, and each point costs about 4 Newton iterations
+of 304 PSP devices. A looser reltol (3e-4 and 1e-3) stalled within 11 cycles. The psrr sample
+misses its 3 CPU-minute budget the same way (5.7 minutes). The CI sum is given in the closing
+section of each landing's record and below.
+
+CI_COST

@@ -43,15 +43,19 @@ def simulate(bench, corner, at, out, cores):
 def main():
     out = ROOT / "build" / "dcsweep"
     cores = int(sys.argv[1]) if len(sys.argv) > 1 else 4
+    # "collect" reads the runs of an earlier call again and writes the table
+    collect_only = len(sys.argv) > 2 and sys.argv[2] == "collect"
     rows = []
     for corner, levels in LEVELS.items():
-        simulate("density", corner, "dc_input=" + ",".join(f"{level:g}" for level in levels), out / corner, cores)
+        if not collect_only:
+            simulate("density", corner, "dc_input=" + ",".join(f"{level:g}" for level in levels), out / corner, cores)
         for folder in sorted((out / corner / "spec" / "density").iterdir()):
             printed, seconds = figures(folder)
             level = float(re.search(r"dc_input=?_?(-?[\d.]+)", folder.name.replace("dc_input_", "dc_input=")).group(1))
             rows.append({"corner": corner, "input_fs": level, "density": printed["bit_density"],
                          "error_fs": printed["error"], "v1_start_v": printed["v1_start"], "cpu_s": seconds})
-    simulate("overload", "typical", "", out / "overload", 1)
+    if not collect_only:
+        simulate("overload", "typical", "", out / "overload", 1)
     printed, seconds = figures(out / "overload" / "spec" / "overload" / "typical")
     rows.append({"corner": "typical", "input_fs": "overload", "density": printed["bit_density"],
                  "error_fs": printed["error"], "v1_start_v": "", "cpu_s": seconds})

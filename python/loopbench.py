@@ -37,6 +37,7 @@ PHASE_HELD = {
     "phi2": ["gcm2", "gb2", "gcmo"],
 }
 CLOCK_LEVEL = {"phi1": 1, "phi2": 0}
+COMMON_MODE = {"cmfb1": ("v1p", "v1n"), "cmfb2": ("v2p", "v2n")}
 SWEEP = "dec 20 10 100meg"
 
 NETWORK = """
@@ -100,6 +101,13 @@ lhold node k 1G
 rhold k s {{r}}
 vhold s 0 {{value}}
 .ends hold
+
+* hold of a CMFB output that also servos the integrator's output common mode at DC
+.subckt cmhold node outp outn value=0 target=0 r=1e12
+lhold node k 1G
+rhold k s {{r}}
+bhold s 0 v={{value}} + ((v(outp)+v(outn))/2 - {{target}})
+.ends cmhold
 """
 
 
@@ -117,12 +125,23 @@ def open_level(name, loads=""):
     return f".subckt {name}_open{ports}\n+ gn gp xn xp cmo cmfb\n\n{rest}\n{loads}\n.ends {name}_open\n"
 
 
-def hold_lines(values, held):
-    """One hold instance a node; nodes outside `held` stay open."""
+def hold_lines(values, held, common=None):
+    """One hold instance a node; nodes outside `held` stay open.
+
+    A held CMFB output gets a servo on its integrator's output common mode when `common` gives
+    the settled values. The output common mode is open loop at DC once the cmfb node is held, so
+    a fixed hold within a millivolt of its settled value still drives it to a rail at slow_cold.
+    """
     lines = []
     for index, (node, value) in enumerate(values.items()):
         resistance = 1 if node in held else 1e12
-        lines.append(f"xhold{index} {node} hold value={value:.9g} r={resistance:g}")
+        servo = COMMON_MODE.get(node)
+        if common is not None and servo is not None:
+            first, second = servo
+            lines.append(f"xhold{index} {node} {first} {second} cmhold value={value:.9g} "
+                         f"target={common[node]:.9g} r={resistance:g}")
+        else:
+            lines.append(f"xhold{index} {node} hold value={value:.9g} r={resistance:g}")
     return lines
 
 
@@ -143,12 +162,14 @@ def settle(folder, vdd, vrefp, vrefn):
     waves = benchrun.vectors(folder / "settle.raw", prefix="")
     if waves["time"][-1] < STOP * 0.999:
         raise SystemExit(f"loopbench: the settling run stopped at {waves['time'][-1]:.4g} s")
-    sampled = {}
+    sampled, commons = {}, {}
     for phase, instant in PHASE_ENDS.items():
         sampled[phase] = {node: float(np.interp(instant, waves["time"], waves[node])) for node in nodes}
-        for name, first, second in (("cm1", "v1p", "v1n"), ("cm2", "v2p", "v2n")):
+        commons[phase] = {}
+        for name, (first, second) in COMMON_MODE.items():
             common = (np.interp(instant, waves["time"], waves[first]) + np.interp(instant, waves["time"], waves[second])) / 2
-            print(f"{name}_tran_{phase} = {common:.6g}")
+            commons[phase][name] = float(common)
+            print(f"cm{name[-1]}_tran_{phase} = {common:.6g}")
     vcmo = float(np.interp(PHASE_ENDS["phi2"], waves["time"], waves["vcmo"]))
     print(f"vcmo_tran = {vcmo:.6g}")
     errors = []
@@ -157,7 +178,7 @@ def settle(folder, vdd, vrefp, vrefn):
         errors.append(abs(common - vcmo))
     print(f"cm_error_mv = {max(errors) * 1e3:.6g}")
     supply = float(np.interp(PHASE_ENDS["phi2"], waves["time"], waves["vdd"]))
-    return sampled, supply
+    return sampled, commons, supply
 
 
 def injection(loop, kind):
@@ -193,10 +214,10 @@ def loop_lines(loop, phase):
 
 def loop_gains(folder, loops, vdd, vrefp, vrefn):
     """Settle, then each loop in each phase network with the settled nodes held."""
-    sampled, supply = settle(folder, vdd, vrefp, vrefn)
+    sampled, commons, supply = settle(folder, vdd, vrefp, vrefn)
     for phase, values in sampled.items():
         held = set(ALWAYS_HELD) | set(PHASE_HELD[phase])
-        body = network(vdd, vrefp, vrefn, f"{supply:.6g}", f"dc {CLOCK_LEVEL[phase] * vdd:.6g}", hold_lines(values, held))
+        body = network(vdd, vrefp, vrefn, f"{supply:.6g}", f"dc {CLOCK_LEVEL[phase] * vdd:.6g}", hold_lines(values, held, commons[phase]))
         control = ["option rshunt=1e12 gmin=1e-11", "op",
                    "print (v(v1p)+v(v1n))/2 (v(v2p)+v(v2n))/2 v(cmfb1) v(cmfb2)"]
         for loop in loops:

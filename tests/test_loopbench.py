@@ -45,3 +45,12 @@ def test_holds_close_only_the_named_nodes():
     print("\n".join(lines))
     assert lines == ["xhold0 xn1 hold value=0.55 r=1", "xhold1 gcm1 hold value=1.5 r=1",
                      "xhold2 gcm2 hold value=0.25 r=1e+12"]
+
+
+def test_cmfb_holds_servo_their_own_integrator():
+    lines = loopbench.hold_lines({"cmfb1": 0.31, "cmfb2": 0.29, "xn1": 0.55}, {"cmfb1", "cmfb2", "xn1"},
+                                 {"cmfb1": 0.50, "cmfb2": 0.49})
+    print("\n".join(lines))
+    assert lines[0] == "xhold0 cmfb1 v1p v1n cmhold value=0.31 target=0.5 r=1"
+    assert lines[1] == "xhold1 cmfb2 v2p v2n cmhold value=0.29 target=0.49 r=1"
+    assert lines[2] == "xhold2 xn1 hold value=0.55 r=1"

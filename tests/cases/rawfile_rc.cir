@@ -3,6 +3,7 @@ v1 in 0 pulse(0 1 0 1n 1n 1u 2u) ac 1
 r1 in out 1k
 c1 out 0 1n
 .control
+set num_threads=1
 set filetype=binary
 tran 0.5u 2u 0 0.5u
 write rc_tran_binary.raw v(in) v(out)
