@@ -13,7 +13,7 @@ DEVICES = [
     ("xmain", "nmos", "0.8u", "0.13u", "out", "in", "gate"),
     ("xtrack", "nmos", "0.4u", "0.13u", "in", "bot", "gate"),
     ("xreset", "nmos", "0.3u", "0.13u", "bot", "vss", "clk_b"),
-    ("xstart", "nmos", "0.3u", "0.13u", "bot", "pg", "clk"),
+    ("xstart", "nmos", "0.6u", "0.13u", "bot", "pg", "clk"),
     ("xfollow", "nmos", "0.3u", "0.13u", "pg", "bot", "gate"),
     ("xcharge", "nmos", "0.3u", "0.13u", "vdd", "top", "boost"),
 ]

@@ -108,7 +108,20 @@ def run_density(folder):
     print(f"v1_cm_start = {v1_cm:.6g}")
     print(f"v2_start = {v2:.6g}")
     print(f"bit_density = {density:.6g}")
-    print(f"error = {bitstream.density_error(density, level):.6g}")
+    print(f"error = {bitstream.density_error(density, level):.6g}", flush=True)
+
+    # run the model over the same window from the same start, with this corner's block parameters
+    import model  # noqa: E402
+    import modelbench  # noqa: E402
+    parameters, figures = modelbench.block_parameters(folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    try:
+        model_density, difference = model.density_difference(folder / "model", density, level, v1, v2, **parameters)
+    except model.ModelError as error:
+        raise SystemExit(f"benchrun: {error}") from None
+    print(f"model_density = {model_density:.6g}")
+    print(f"model_difference = {difference:.6g}")
 
 
 OVERLOAD_LEVEL = 0.9

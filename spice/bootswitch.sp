@@ -6,7 +6,7 @@ xcharge vdd boost top vss sg13_lv_nmos w=0.3u l=0.13u $ recharges the capacitor 
 xreset bot clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ returns the bottom plate to vss in the off phase
 xpass top pg gate top sg13_lv_pmos w=0.6u l=0.13u $ connects the lifted plate to the gate in a few ns
 xhold top gate pg top sg13_lv_pmos w=0.15u l=1u $ keeps the pass device off, long for low leakage
-xstart pg clk bot vss sg13_lv_nmos w=0.3u l=0.13u $ starts the pass device by pulling its gate to the bottom plate as clk rises
+xstart pg clk bot vss sg13_lv_nmos w=0.6u l=0.13u $ starts the pass device; at 0.3 um it lost to xhold at slow_cold and the switch stayed off
 xfollow pg gate bot vss sg13_lv_nmos w=0.3u l=0.13u $ holds the pass device's gate on the bottom plate over the whole input range once the gate is lifted. Without it that gate floats on a few fF for inputs above vdd - Vt
 xlift pg clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ lifts the pass device's gate to vdd as clk falls, so the capacitor is not drained through it. Well on vdd, which also cleared a transient stall seen at a clock edge
 xguard gate vdd mid vss sg13_lv_nmos w=0.6u l=0.13u $ cascode that holds the pull-down's drain under vdd

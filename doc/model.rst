@@ -1,0 +1,289 @@
+Loop model
+==========
+
+The loop model is a real-number SystemVerilog description of the dumsd2 loop that advances one
+clock cycle a sample. You use it in SoC simulations, for records too long for the transistors
+(the sndr row runs it for 65,536 cycles), as the reference bitstream of the decimator bench and
+as the model half of the density bench. The module ``dumsd2_model`` is in
+``model/dumsd2_model.sv`` and runs in Icarus Verilog (``iverilog -g2012``, ``vvp``).
+
+Loop equations
+--------------
+
+Every voltage is differential. Full scale is +-0.5 V, so an input x of +0.5 V gives a bitstream
+density of +1, and the feedback level y is +-0.5 V. Each equation carries its name as a comment
+in the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - equation
+   * - M1 comparator
+     - d[n] = 1 when v2[n] - Voff >= 0, else 0
+   * - M2 feedback level
+     - y[n] = +0.5 V when d[n] = 1, else -0.5 V
+   * - M3 sampled input
+     - xs[n] = x[n] + sigma_ktc e1[n] + sigma_ota e2[n]
+   * - M4 first integrator
+     - v1[n+1] = p1 v1[n] + g1 a1 (xs[n] - y[n]), with a1 = b1 = 1/4
+   * - M5 second integrator
+     - v2[n+1] = p2 v2[n] + g2 (a2 v1[n] - b2 y[n]), with a2 = 1/2 and b2 = 1/4
+   * - M6 leakage
+     - p = (1 + (1 + c)/A) / (1 + (1 + s + c)/A)
+   * - M7 gain error
+     - g = 1 / (1 + (1 + s + c)/A)
+
+The comparator decides and the input is sampled at the rising clock edge, which stands for the
+start of phi1. Both integrators update at the falling edge (phi2), and the second integrator
+takes the v1 that was held before the first one updates. e1 and e2 are independent standard
+normal draws from ``$dist_normal`` with the model's seed, resolved to a millionth, so a run is
+repeated exactly by its seed. Voff is the comparator's trip point: a positive Voff needs v2 above
+it before d goes to 1.
+
+With ideal parameters the model reproduces the ideal loop bit for bit and gives an SQNR of
+70.3 dB for a 200.2 Hz tone at -6 dBFS over 65,536 cycles, with peak swings of 0.339 V on v1 and
+0.257 V on v2 (``python3 -m pytest -s tests/test_model.py`` and the run top, model figures).
+
+Finite OTA gain
+---------------
+
+An OTA of DC gain A holds its summing node at vx = -vo/A. In phi1 the summing node carries only
+the integrating capacitor Ci and its parasitic Cp, while the switched capacitors sample. Its
+charge at the end of phi1 of cycle n is
+
+.. math::
+
+   Q = C_i (v_x - v_o) + C_p v_x = -v_o[n] \left( C_i (1 + 1/A) + C_p / A \right)
+
+In phi2 the switched capacitors Cs join the node and bring the charge -Cs u[n] of what they
+sampled (xs - y for the first integrator). Charge is conserved, so
+
+.. math::
+
+   v_o[n+1] \left( C_i (1 + 1/A) + (C_p + C_s)/A \right)
+   = v_o[n] \left( C_i (1 + 1/A) + C_p / A \right) + C_s u[n]
+
+and with s = Cs/Ci and c = Cp/Ci this is v[n+1] = p v[n] + g s u[n], with p and g as in M6 and
+M7. For a large A, 1 - p is about s/A and 1 - g about (1 + s + c)/A. The first integrator
+switches Cs1 (s = 1/4). The second switches both Cs2 and Cd2 onto its summing node in phi2, so
+s = (Cs2 + Cd2)/Ci2 = 3/4. The output load does not appear, because the model keeps only the DC
+gain and lets every phase settle.
+
+Parameters from block runs
+--------------------------
+
+The model bench (``python/modelbench.py``, bench ``model``) takes every parameter from block runs
+at the corner it is run at, through the corner's header and the cells' netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - block run
+     - typical value
+   * - A of each OTA (``gain1_db``, ``gain2_db``)
+     - the ota bench (``python/loopbench.py ota``) run whole in its own folder,
+       ``gain_ota1_phi2_db`` and ``gain_ota2_phi2_db``: the DC gain in the integrating phase
+     - 49.15 dB, 50.18 dB
+   * - sigma_ktc (``ktc_uv``)
+     - Cs1 from a 1 kHz .ac of the Cs1 units of ``spice/integrator1.sp``, then sqrt(4kT/Cs1) at
+       the corner's temperature (kT/C of both sides in both phases)
+     - 128.8 uV for 0.999 pF
+   * - Voff (``offset_mv``)
+     - ``benches/comparator.sp`` run whole, ``offset_mv`` (no mismatch sample)
+     - -1 mV
+   * - c of each integrator (``parasitic1``, ``parasitic2``)
+     - the gate capacitance of one OTA input device (``xinp`` of the ota cell) from the same .ac,
+       held at VCM with its source at 0.25 V and drain at VDD - 0.45 V, plus the summing-node
+       wire load, over Ci1 and Ci2 from the same .ac. The wire load is the ota bench's extracted
+       load of the drawn first integrator (220 fF) and the estimate of ``spice/integrator2.sp``
+       (77 fF)
+     - 0.206, 0.850 (0.604 pF, Ci1 3.996 pF, Ci2 0.801 pF)
+   * - sigma_ota (``ota_uv``)
+     - none: the model bench runs without OTA noise
+     - 0
+
+The comparator deck is run with its title, model libraries, cell includes and its vdd, vrefp
+and vrefn parameters dropped, so that the corner's values hold. An OTA loop whose gain never
+reaches 0 dB has no phase margin, and the ota bench then fails after it has printed every gain.
+The model bench lets that failure alone through, because it needs only the gains. Any other
+ngspice or bench failure, and any gain or offset line that is missing or not a number, ends the
+bench with a non-zero exit.
+
+Model bench figures
+-------------------
+
+The bench runs the model for 65,536 cycles with a -6 dBFS tone at 200.1953 Hz (205 periods in
+the record, the nearest odd count to 200 Hz) and seed 1, and prints ``sndr_db``. The SNDR is
+taken from the Hann-windowed spectrum (``python/sndr.py``) over the 500 Hz band. The signal is
+the three bins that the Hann main lobe covers around the tone, and bins 0 and 1 are left out as
+DC. A tone off a bin centre is refused, because Hann sidelobes of an off-centre tone would
+swamp the band.
+
+Each figure below comes from ``signoff sim signoff/dumsd2.toml model --corner CORNER``, with the
+bootswitch and the first integrator extracted from their layouts (drawn by ``make layout``),
+every other cell as a schematic, and the model run on their block parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - OTA1, OTA2 DC gain (dB)
+     - 49.15, 50.18
+     - 48.04, 48.91
+     - 49.44, 50.61
+   * - Cs1 (pF), sigma_ktc (uV)
+     - 0.999, 128.8
+     - 1.098, 117.2
+     - 0.900, 145.1
+   * - comparator offset (mV)
+     - -1
+     - -1
+     - -1
+   * - parasitic c1, c2
+     - 0.206, 0.850
+     - 0.160, 0.635
+     - 0.253, 1.065
+   * - leakage p1, p2
+     - 0.99913, 0.99769
+     - 0.99902, 0.99733
+     - 0.99916, 0.99781
+   * - gain error g1, g2
+     - 0.99495, 0.99201
+     - 0.99445, 0.99152
+     - 0.99495, 0.99177
+   * - sndr_db (limit 56, stretch 62)
+     - 69.61
+     - 70.13
+     - 70.21
+   * - CPU time of the bench (s)
+     - 106
+     - 108
+     - 89
+
+The ota bench's clocked settling run takes most of the CPU time.
+
+Planted fault
+-------------
+
+``tests/faults/ota_tail_gate.patch`` ties the gate of the OTA's tail device (``xtail``) to vdd in
+place of the bias mirror node, so the tail no longer copies the bias current. One ota cell serves
+both integrators, and the model turns their lost gain into a missed sndr at every corner. With
+the patch applied to a copy, ``signoff sim signoff/dumsd2.toml model --corner CORNER`` gives the
+figures below (bootswitch and first integrator extracted, other cells as schematics, model run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - OTA1, OTA2 DC gain (dB)
+     - -7.54, 25.91
+     - -18.62, 51.41
+     - -5.58, 6.91
+   * - leakage p1, p2
+     - 0.867, 0.966
+     - 0.836, 0.998
+     - 0.877, 0.851
+   * - gain error g1, g2
+     - 0.224, 0.884
+     - 0.077, 0.994
+     - 0.259, 0.440
+   * - sndr_db
+     - 43.97
+     - 38.47
+     - 34.04
+   * - CPU time of the bench (s)
+     - 115
+     - 89
+     - 89
+
+Running the model
+-----------------
+
+.. list-table:: Ports of ``dumsd2_model``
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - clk
+     - input
+     - 64 kHz clock, rising edge phi1, falling edge phi2
+   * - rst_n
+     - input
+     - asynchronous reset, low loads v1 and v2 with the start state
+   * - vin
+     - input, real
+     - differential input in volts, sampled at the rising edge
+   * - dout
+     - output
+     - bitstream, 1 when the loop decides +0.5 V, set at the rising edge
+   * - v1, v2
+     - output, real
+     - integrator outputs in volts, updated at the falling edge
+
+The module parameters ``GAIN1_DB``, ``GAIN2_DB``, ``PARASITIC1``, ``PARASITIC2``, ``KTC_UV``,
+``OTA_UV``, ``OFFSET_MV`` and ``SEED`` set the block parameters at elaboration, and the task
+``configure`` sets them and the start state at run time. A gain of 1000 dB stands for an ideal
+OTA, and is the default.
+
+The run top ``dumsd2_model_run`` (``model/dumsd2_model_run.sv``) writes the bitstream to a file,
+one 0 or 1 a line, and prints the integrator coefficients, the density and the peak swings. It
+reads these plusargs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - plusarg
+     - default
+     - meaning
+   * - ``+bits=PATH``
+     - required
+     - bit file to write
+   * - ``+cycles=N``
+     - 65536
+     - clock cycles, one bit each
+   * - ``+seed=N``
+     - 1
+     - seed of the noise draws
+   * - ``+amplitude=FS``, ``+frequency=HZ``, ``+dc=FS``
+     - 0
+     - input x = 0.5 V (dc + amplitude sin(2 pi f n / 64 kHz))
+   * - ``+gain1_db=``, ``+gain2_db=``
+     - 1000
+     - OTA DC gains
+   * - ``+parasitic1=``, ``+parasitic2=``
+     - 0
+     - summing-node parasitic over Ci
+   * - ``+ktc_uv=``, ``+ota_uv=``
+     - 0
+     - rms noise per sample, referred to the input
+   * - ``+offset_mv=``
+     - 0
+     - comparator trip point
+   * - ``+v1_start=V``, ``+v2_start=V``
+     - 0
+     - start state
+
+From Python, ``python/model.py`` compiles the model into a folder and runs it::
+
+    run(folder, cycles, *, amplitude=0.0, frequency=0.0, dc=0.0, seed=1, gain1_db=None,
+        gain2_db=None, ktc_uv=0.0, offset_mv=0.0, v1_start=0.0, v2_start=0.0,
+        parasitic1=0.0, parasitic2=0.0, ota_uv=0.0)
+
+returns the bitstream as +1/-1 integers and leaves it in ``folder/bits.txt``. A gain of None
+stands for an ideal OTA. A missing iverilog, a compile error, a failed run and a short or garbled
+bit file each raise ``ModelError`` with the reason. For the density bench,
+``density_difference(folder, transistor_density, dc, v1_start, v2_start, ...)`` runs 256 cycles
+from the transistors' state at the start of their window and returns the model's density and
+its distance from the transistors'.
+
+The model keeps neither the OTAs' output swing, slew rate and settling, nor capacitor mismatch,
+charge injection, the second integrator's kT/C or flicker noise.
