@@ -77,7 +77,39 @@ Results
 
 RESULTS_TABLE
 
-PLOTS
+.. image:: density_vs_input.png
+   :alt: bitstream density against DC input at three corners
+
+Bitstream density against DC input over 256 cycles after 32 of warm-up, from ``make dcsweep``
+(whole modulator, schematic with the extracted first integrator and bootswitch, ``doc/dcsweep.csv``
+at commit 65474c8, before the bootswitch's start device was widened). Every run finished, the
+largest error is 0.0063 of full scale, and after 64 cycles at 0.9 of full scale the loop returns
+to a density of 0.000 at zero input.
+
+.. image:: spectrum.png
+   :alt: output spectrum of the model
+
+Output spectrum of the loop model with ideal blocks, 65,536 cycles of a 200.2 Hz tone at -6 dBFS,
+Hann window (model).
+
+.. image:: ron_vs_input.png
+   :alt: on-resistance of the bootstrapped switch against input
+
+On-resistance of the extracted bootstrapped switch at slow_cold against its input, from the ron
+bench.
+
+.. image:: loop_gain.png
+   :alt: loop gain of each OTA in its worse phase network
+
+Loop gain of each OTA in its worse phase network at typical, from the ota bench (schematic open
+integrators with the wiring of the first integrator's extraction).
+
+.. image:: layout_integrator1.png
+   :alt: layout of the first integrator
+
+Layout of the first integrator (386 x 143 um): the 40-unit common-centroid array of Cs1 and Ci1
+with its dummy ring above, the switches and the OTA in one row below, and the channel of tracks
+between them.
 
 Blocks
 ------

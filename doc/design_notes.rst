@@ -178,3 +178,45 @@ Loop benches stalled at fast_hot after the doubler change
    margins were judged on more output load than the estimate. The option is gone (see above), and
    the loop benches are now one command bench that derives the open integrators from their
    schematics and holds each settled node through one hold subcircuit.
+
+Latches resolving while the supply ramps
+   The first runs without the blanket load also stopped during the 10 us supply ramp, with time
+   steps of 0.2 us, when the comparator latch and then the SR latch resolved from a balanced
+   state as their loop gain grew with the supply. The benches now start the clock one period after
+   the start of the ramp, so the comparator is held in reset while the supply rises, and the SR
+   latch has a gate capacitor to vdd that sets its power-up state.
+
+Gate-driver core with schematic wire estimates of 1 fF
+   A psrr sample stopped at the rise of phase 1 with the gate drivers' pg and mid nodes at 1 fF.
+   The drawn bootswitch, whose core is the same, extracts at about 10 fF on pg and 7 fF on the
+   plate side, so the gate driver now carries those values.
+
+PSRR lost 20 dB in the drawn first integrator
+   With the extracted first integrator, psrr fell from 67 to 41 to 48 dB at typical. The vdd
+   track ran beside xn only (25.7 fF against 0.3 fF on xp), and xp had 24 fF more to vss than xn,
+   so the supply-dependent charge of the bootstrapped switches became a differential signal.
+   Symmetrising every coupling of the p and n nets in a copy of the extraction gave 56 to 68 dB,
+   which located it. The channel tracks of the summing group now mirror about vcm with the supply
+   at the far edge, the totals of xp and xn agree within 1 fF, and psrr is 57 to 62 dB on two
+   samples at typical.
+
+Bootswitch that stayed off at slow_cold
+   At slow_cold the CMFB's output switches (input near 0.49 V, clocked by phase 1) never turned
+   on: their gates sat at 0.08 V at the end of phase 1, so the CMFB ran open, the output common
+   mode was 53 mV off VCMO, and the phase-1 loop network of the ota and cmfb benches had no valid
+   operating point. The 0.3 um start device lost to xhold before the pass device turned on. The
+   start device is now 0.6 um wide in the schematic and the drawing, and at slow_cold the gain is
+   47.8 dB, the worst margin 74.7 deg and the common-mode error 13.8 mV.
+
+Output common mode at DC in the phase-1 loop network
+   With the cmfb node held through the 1 GH inductor, the output common mode is open loop at DC,
+   so a hold within a millivolt of the settled value could still drive it to a rail. The hold of
+   each cmfb node now also servos its integrator's output common mode to the settled value at DC,
+   through the same inductor, so the loops above 100 kHz are not touched.
+
+Planted fault that moves the model
+   A dropped digit in any length of the OTA cell (the four 10 um devices are the only lengths of
+   two digits) left the gain at 45 to 50.6 dB in a block run of the cell, and the model needs
+   both gains under about 12 dB before sndr falls below 56 dB. The planted fault is therefore a
+   wrong net name, the tail gate tied to vdd in place of ibias, which fails sndr at every corner
+   (34 to 44 dB).

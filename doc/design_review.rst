@@ -4,7 +4,8 @@ Design review
 The architecture of dumsd2 was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. The table keeps each case that held, its severity, the fix and the test or
 run that covers it. A second set of cases (R1 to R3) came from a later reading of the architecture
-and the requirements, and a third (DR11 to DR14) from the review of the first whole-modulator runs. Every figure named here comes from a schematic run unless it says otherwise.
+and the requirements, and a third (DR11 to DR14) from the review of the first whole-modulator
+runs. Each figure says whether it comes from the schematic or from the extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -96,17 +97,17 @@ and the requirements, and a third (DR11 to DR14) from the review of the first wh
      - high
      - A signed 19-bit sinc3 decimator wraps to negative full scale for an all-ones bitstream
        (64^3 = 262,144).
-     - The decimator is not built yet. Its registers and output are to be 20-bit signed, with the
-       +1/-1 input coding stated, and its bench is to include all-ones and all-zeros bitstreams longer
-       than 190 bits.
-     - listed in ``signoff/pending`` under ``decimator``
+     - 20-bit signed registers and output with +1/-1 input coding.
+     - decimator bench, which runs all-ones and all-zeros streams of 1,024 bits beside the model's
+       bitstream
    * - R3
      - high
      - Routing can couple a DAC gate line unequally into the two summing nodes. 10 fC a cycle on
        Cs1 = 1 pF uses the whole 0.02 density limit, and a schematic run cannot show it.
-     - The first integrator is not drawn yet. Once it is, density_error is run at every corner with
-       the extracted integrator1 in the modulator, and the CPU budget of that run is measured.
-     - listed in ``signoff/pending`` under ``integrator1-layout`` and ``density_error-extracted``
+     - The first integrator is drawn with every gate line kept off the summing-node tracks
+       (0.01 fF of coupling each) and the p and n tracks mirrored, and density_error runs at every
+       corner with its extraction in the modulator.
+     - density_error; charge_offset in the integrator1 configuration
    * - DR11
      - high
      - CI budget. psrr (24 samples), density (6 runs) and sine (3 runs) alone used up the CI

@@ -53,7 +53,9 @@ DC inputs from -0.8 to +0.8 of full scale and an overload, results in `doc/dcswe
 `doc/crossings.rst`), `make flow` and `make rtl-check` (the decimator alone), `make plots` and
 `make layout-plots` (the pictures of `doc/`).
 
-RAWFILE_NOTE
+Raw files are read with spicelib's RawRead, which reads ngspice's binary and ascii files correctly;
+`python/rawfile.py` adds the checks that RawRead leaves out (a header with no data, a variable count
+that disagrees with the variable list, unknown flags), so that a malformed file fails.
 
 Every package that the project uses is served by the registries of this machine, so none was
 replaced.
