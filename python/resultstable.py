@@ -32,6 +32,10 @@ def netlist_of(name, config):
         return "extracted"
     if name.startswith(("sndr", "decimator")):
         return "model" if name.startswith("sndr") else "logic"
+    if name == "switch_ron":
+        return "extracted bootswitch"
+    if name == "model_agreement":
+        return "model against the extracted integrator1"
     if name in ("density_error", "function_typical", "function_corners", "device_stress", "power", "startup", "psrr"):
         return "extracted integrator1 and bootswitch"
     return "schematic"

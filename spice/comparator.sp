@@ -13,7 +13,7 @@ xinn dn inn tail vss sg13_lv_nmos w=8u l=0.5u ng=4 $ matched to xinp
 xlnp ln lp dp vss sg13_lv_nmos w=1u l=2u $ long latch: its threshold mismatch adds little, and regeneration takes a few ns, so no time step jumps a whole decision
 xlnn lp ln dn vss sg13_lv_nmos w=1u l=2u $ matched to xlnp
 xlpp ln lp vdd vdd sg13_lv_pmos w=1u l=2u $ same area as the NMOS latch
-xlpn lp ln vdd vdd sg13_lv_pmos w=1u l=2u $ matched to xlpp
+xlpn lp ln vdd vdd sg13_lv_pmos w=1.01u l=2u $ 1 % wider than xlpp, so an exactly balanced start resolves in a few ns (under 0.1 mV of offset)
 
 * reset while clk is low
 xrop lp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ precharges 3 fF within a few ns

@@ -28,7 +28,39 @@ Full scale is a bitstream density of +-1, which is +-0.5 V differential between 
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the CI run of commit 4029e36 (`.ci/run` in a fresh clone, `signoff run` of each
+configuration in `signoff/`) unless the row names another run. "Extracted" means the drawn first
+integrator and bootstrapped switch are simulated from their extracted netlists beside the
+schematics of the other blocks. The comparator's latch was made 1 % asymmetric after that CI run
+(see the design notes), because its typical sine and power runs stopped at an exactly balanced
+first decision; those two rows come from `signoff sim` runs of the commit that carries the change.
+
+| row | limit | worst figure | where | netlist | status |
+|---|---|---|---|---|---|
+| sndr (model, 200 Hz at -6 dBFS) | >= 56 dB | 69.5 dB (69.5 to 70.0) | typical | model with block parameters | met |
+| sndr_stretch | >= 62 dB | 69.5 dB | typical | model | met (stretch) |
+| density_error at +-0.4 FS | <= 0.02 FS | 0.0063 FS | slow_cold, +0.4 | extracted | met |
+| model_agreement at +-0.4 FS | <= 0.02 FS | 0.0078 FS | typical, -0.4 | model against extracted | met |
+| function_typical: sine amplitude error | <= 0.02 FS | 0.0019 FS (`signoff sim ... sine --corner typical`) | typical | extracted | met |
+| function_corners: sine amplitude error | <= 0.02 FS | 0.0024 FS (0.0017 slow_cold) | fast_hot | extracted | met at slow_cold and fast_hot; typical as above |
+| psrr, 8 samples a corner | >= 50 dB | 40.9 dB (6 of 24 samples under 50, the rest 47 to 71) | slow_cold, sample 6 | extracted | open, in `signoff/pending` |
+| ota_gain | >= 40 dB | 47.8 dB | slow_cold | schematic, wiring from the extraction | met |
+| ota_phase_margin, worst of four loops | >= 60 deg | 71.8 deg | fast_hot | same | met |
+| cmfb_phase_margin | >= 45 deg | 84.9 deg | fast_hot | same | met |
+| switch_ron, 0.3 to 0.8 V | <= 20 kOhm | 7.43 kOhm (92 % variation) | slow_cold | extracted bootswitch | met |
+| device_stress, +-0.8 FS from 50 Ohm | <= 1.3 V | 1.253 V | fast_hot | extracted | met |
+| power | <= 30 uW | 6.71 uW (`signoff sim ... power --corner typical`) | typical | extracted | met |
+| startup | <= 200 us | 56.4 us | typical | extracted | met |
+| comparator_offset, 3 sigma of 8 samples (stretch) | <= 20 mV | 14.6 mV (`signoff sim ... comparator --corner typical`) | typical | schematic | met (stretch) |
+| input_noise, an estimate from .noise and kT/C (stretch) | <= 30 uV | 34.9 uV (30.7 to 34.9) | fast_hot | schematic | missed (stretch) |
+| decimator_bench, decimator_reset | 0 failures, 0 unknown | 0, 0 | Icarus | logic | met |
+| decimator_route, setup, hold (5 % derate) | 0, >= 0 ns, >= 0 ns | 0, 73.1 ns, 0.167 ns | slow and fast libraries | logic | met |
+| integrator1: charge_offset | <= 0.02 FS | 0.0005 FS | slow_cold | extracted | met, DRC and LVS clean |
+| bootswitch: switch_ron | <= 20 kOhm | 7.43 kOhm | slow_cold | extracted | met, DRC and LVS clean |
+
+The planted faults (bootswitch capacitor to vss, OTA tail gate on vdd, comb delay shortened, a
+common-centroid unit on the wrong plate) are each caught by the row named in their entries.
+The whole of CI took 50 minutes of wall time and 333 CPU-minutes on 8 cores.
 
 ## Using it
 
