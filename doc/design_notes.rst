@@ -220,3 +220,12 @@ Planted fault that moves the model
    both gains under about 12 dB before sndr falls below 56 dB. The planted fault is therefore a
    wrong net name, the tail gate tied to vdd in place of ibias, which fails sndr at every corner
    (34 to 44 dB).
+
+Exactly balanced first decision
+   In the CI run of commit 4029e36 the sine and power benches stopped at typical 3.9 us into
+   the first phase 1: v2 was exactly zero at the first decision (nothing has been integrated yet
+   and the circuit has no mismatch in a nominal run), so the latch regenerated from numerical
+   noise over microseconds, and the time step grew through C/h of the latch. One latch PMOS is now
+   1 % wider than its partner, which resolves a balanced start in a few ns and adds under 0.1 mV
+   of offset. The typical sine run then gives 0.0019 of full scale and the power run 6.71 uW
+   (``signoff sim``, extracted first integrator and bootswitch).
