@@ -10,9 +10,9 @@ import crossings
 from crossings import CrossingError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-RON_LOG = CASES / "ron_slow_cold_run.log"
+RON_LOG = CASES / "ron_slow_cold_run.txt"
 VALUES = CASES / "crossings_values.csv"
-FAILED_LOG = CASES / "crossings_failed_command.log"
+FAILED_LOG = CASES / "crossings_failed_command.txt"
 MAX_ROW = {"name": "switch_ron", "max": 20.0, "unit": "kOhm"}
 MIN_ROW = {"name": "ota_gain", "min": 40.0, "unit": "dB"}
 
@@ -155,7 +155,7 @@ def test_collect_a_run_that_never_started(tmp_path, monkeypatch):
 
 
 def test_failure_of_a_traceback_is_its_exception():
-    reason = crossings.failure((CASES / "crossings_traceback_command.log").read_text())
+    reason = crossings.failure((CASES / "crossings_traceback_command.txt").read_text())
     assert reason.startswith("ValueError: |T| does not fall through 1 between 100000")
 
 
@@ -176,7 +176,7 @@ def test_collect_keeps_what_a_stopped_run_printed(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
     folder = tmp_path / crossings.OUT / "slow_cold" / "ota" / "spec" / "ota" / "slow_cold"
     folder.mkdir(parents=True)
-    shutil.copy(CASES / "crossings_traceback_command.log", folder / "command.log")
+    shutil.copy(CASES / "crossings_traceback_command.txt", folder / "command.log")
     rows = [{"name": "ota_gain", "figure_name": "dc_gain_db", "min": 40.0},
             {"name": "ota_phase_margin", "figure_name": "phase_margin_deg", "min": 60.0}]
     [result] = crossings.collect("ota", ("slow_cold", "slow_cold", ""), rows)

@@ -15,23 +15,23 @@ def case(name):
 
 
 def test_bench_log_known_answer():
-    assert decimatorbench.parse_bench(case("decimator_bench_fault.log"), 4096) == 96
+    assert decimatorbench.parse_bench(case("decimator_bench_fault.txt"), 4096) == 96
 
 
 def test_bench_log_of_a_shorter_stream_fails():
     with pytest.raises(SystemExit, match="stream model ran 4096 bits"):
-        decimatorbench.parse_bench(case("decimator_bench_fault.log"), 8192)
+        decimatorbench.parse_bench(case("decimator_bench_fault.txt"), 8192)
 
 
 def test_bench_log_with_a_stream_missing_fails():
-    text = "\n".join(line for line in case("decimator_bench_fault.log").splitlines()
+    text = "\n".join(line for line in case("decimator_bench_fault.txt").splitlines()
                      if not line.startswith("stream zeros"))
     with pytest.raises(SystemExit, match="streams"):
         decimatorbench.parse_bench(text, 4096)
 
 
 def test_bench_total_that_disagrees_with_its_streams_fails():
-    text = case("decimator_bench_fault.log").replace("failures = 96", "failures = 0")
+    text = case("decimator_bench_fault.txt").replace("failures = 96", "failures = 0")
     with pytest.raises(SystemExit, match="sum of its streams"):
         decimatorbench.parse_bench(text, 4096)
 
@@ -39,12 +39,12 @@ def test_bench_total_that_disagrees_with_its_streams_fails():
 @pytest.mark.parametrize("before, after", [("failures = 96\n", ""), ("failures = 96", "failures = many")])
 def test_bench_log_without_its_count_fails(before, after):
     with pytest.raises(SystemExit, match="failures"):
-        decimatorbench.parse_bench(case("decimator_bench_fault.log").replace(before, after), 4096)
+        decimatorbench.parse_bench(case("decimator_bench_fault.txt").replace(before, after), 4096)
 
 
 def test_reset_log_known_answer():
-    assert decimatorbench.parse_reset(case("decimator_reset.log")) == 0
-    text = case("decimator_reset.log").replace("unknown_outputs = 0", "unknown_outputs = 7")
+    assert decimatorbench.parse_reset(case("decimator_reset.txt")) == 0
+    text = case("decimator_reset.txt").replace("unknown_outputs = 0", "unknown_outputs = 7")
     assert decimatorbench.parse_reset(text) == 7
 
 
@@ -55,7 +55,7 @@ def test_reset_log_known_answer():
 ])
 def test_garbled_reset_log_fails(before, after, message):
     with pytest.raises(SystemExit, match=message):
-        decimatorbench.parse_reset(case("decimator_reset.log").replace(before, after))
+        decimatorbench.parse_reset(case("decimator_reset.txt").replace(before, after))
 
 
 def test_bit_file_reads_as_plus_and_minus_one(tmp_path):

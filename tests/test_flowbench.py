@@ -14,18 +14,18 @@ def case(name):
 
 
 def test_route_log_gives_the_last_count_before_completion():
-    assert flowbench.route_violations(case("flow_route.log")) == (0, 0)
+    assert flowbench.route_violations(case("flow_route.txt")) == (0, 0)
 
 
 def test_route_log_count_left_over_is_not_the_first_or_largest():
-    text = case("flow_route.log").replace("Number of violations = 0.", "Number of violations = 3.")
+    text = case("flow_route.txt").replace("Number of violations = 0.", "Number of violations = 3.")
     text = text.replace("[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\nDesign",
                         "[INFO ANT-0002] Found 2 net violations.\n[INFO ANT-0001] Found 2 pin violations.\nDesign")
     assert flowbench.route_violations(text) == (3, 2)
 
 
 def test_route_log_after_an_antenna_reroute_reads_the_second_run():
-    text = case("flow_route.log")
+    text = case("flow_route.txt")
     rerun = text.replace("Number of violations = 0.", "Number of violations = 4.")
     assert flowbench.route_violations(rerun + text) == (0, 0)
     assert flowbench.route_violations(text + rerun) == (4, 0)
@@ -59,13 +59,13 @@ def test_missing_report_fails(tmp_path):
 
 
 def test_route_log_cut_before_completion_fails():
-    text = case("flow_route.log").split("[INFO DRT-0198]")[0]
+    text = case("flow_route.txt").split("[INFO DRT-0198]")[0]
     with pytest.raises(ValueError, match="completed"):
         flowbench.route_violations(text)
 
 
 def test_route_log_without_antenna_check_fails():
-    text = case("flow_route.log").replace("[INFO ANT-0002]", "[INFO ANT-0000]")
+    text = case("flow_route.txt").replace("[INFO ANT-0002]", "[INFO ANT-0000]")
     with pytest.raises(ValueError, match="antenna"):
         flowbench.route_violations(text)
 

@@ -10,7 +10,7 @@ from plots import PlotError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 TABLE = CASES / "plots_dcsweep.csv"
-RON_LOG = CASES / "ron_slow_cold_run.log"
+RON_LOG = CASES / "ron_slow_cold_run.txt"
 
 
 def test_dcsweep_curves_sorted_without_overload():
