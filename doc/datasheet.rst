@@ -123,10 +123,10 @@ first decision; those two rows come from ``signoff sim`` runs of the commit that
      - met
    * - function_corners: sine amplitude error
      - <= 0.02 FS
-     - 0.0024 FS (0.0017 slow_cold)
+     - 0.0024 FS (0.0015 slow_cold, 0.0019 typical; ``signoff sim`` after the comparator change)
      - fast_hot
      - extracted
-     - met at slow_cold and fast_hot; typical as above
+     - met
    * - psrr, 8 samples a corner
      - >= 50 dB
      - 40.9 dB (6 of 24 samples under 50, the rest 47 to 71)

@@ -42,7 +42,7 @@ first decision; those two rows come from `signoff sim` runs of the commit that c
 | density_error at +-0.4 FS | <= 0.02 FS | 0.0063 FS | slow_cold, +0.4 | extracted | met |
 | model_agreement at +-0.4 FS | <= 0.02 FS | 0.0078 FS | typical, -0.4 | model against extracted | met |
 | function_typical: sine amplitude error | <= 0.02 FS | 0.0019 FS (`signoff sim ... sine --corner typical`) | typical | extracted | met |
-| function_corners: sine amplitude error | <= 0.02 FS | 0.0024 FS (0.0017 slow_cold) | fast_hot | extracted | met at slow_cold and fast_hot; typical as above |
+| function_corners: sine amplitude error | <= 0.02 FS | 0.0024 FS (0.0015 slow_cold, 0.0019 typical; `signoff sim` after the comparator change) | fast_hot | extracted | met |
 | psrr, 8 samples a corner | >= 50 dB | 40.9 dB (6 of 24 samples under 50, the rest 47 to 71) | slow_cold, sample 6 | extracted | open, in `signoff/pending` |
 | ota_gain | >= 40 dB | 47.8 dB | slow_cold | schematic, wiring from the extraction | met |
 | ota_phase_margin, worst of four loops | >= 60 deg | 71.8 deg | fast_hot | same | met |
