@@ -32,7 +32,7 @@ rdb dbs d_b 1k
 xbias vdd 0 ibias1 ibias2 vbref vrefp vrefn vcm vcmo bias
 xclk clk ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 d d_b dp dp_b dn dn_b vdd 0 clockgen
 xlines vcm vcmo vbref ph1 ph1_b ph2 ph2_b ph2d ph2d_b boost1 boost2 gcm1 gcm2 gcmo gb1 gb2 vdd 0 gatelines
-xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1 ph1_b ph1d ph1d_b boost1
+xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1d ph1d_b boost1
 + dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd 0 integrator1
 
 * second integrator's input network as the load on v1

@@ -1,12 +1,14 @@
 * dumsd2 first-integrator PSRR testbench
 .include ../spice/gatelines.sp
 
-.param vdd=1.0 vrefp=0.8 vrefn=0.3
+* vdd, vrefp and vrefn are the corner's, set by the sign-off header
 .param tclk=15.625u vcmin=0.55 ripple=0
 
-* supply with its ripple, references and clock
+* supply with its ripple, references and clock. The ripple starts after the first four clock
+* cycles, so both runs integrate the same start-up: begun with the supply ramp, it changed the
+* first integration of the open integrator in one run of a sample and left 65 mV between the runs
 vsup vdds 0 pwl(0 0 10u {vdd})
-vrip vdd1 vdds sin(0 {ripple} 1k)
+vrip vdd1 vdds sin(0 {ripple} 1k {5*tclk})
 rsup vdd1 vdd 1
 vrp vrps 0 {vrefp}
 rrp vrps vrefp 1k
@@ -31,7 +33,7 @@ rdb dbs d_b 1k
 xbias vdd 0 ibias1 ibias2 vbref vrefp vrefn vcm vcmo bias
 xclk clk ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 d d_b dp dp_b dn dn_b vdd 0 clockgen
 xlines vcm vcmo vbref ph1 ph1_b ph2 ph2_b ph2d ph2d_b boost1 boost2 gcm1 gcm2 gcmo gb1 gb2 vdd 0 gatelines
-xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1 ph1_b ph1d ph1d_b boost1
+xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1d ph1d_b boost1
 + dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd 0 integrator1
 
 * second integrator's input network: sampling switches and Cs2, summing plate at vcm

@@ -3,7 +3,7 @@
 .include ../spice/integrator2.sp
 .include ../spice/modulator.sp
 
-.param vdd=1.0 vrefp=0.8 vrefn=0.3
+* vdd, vrefp and vrefn are the corner's, set by the sign-off header
 .param tclk=15.625u fin=500 amp=0.125 vcmin=0.55
 
 * supply, references and clock

@@ -244,7 +244,7 @@ integrators with the wiring of the first integrator's extraction).
 .. image:: layout_integrator1.png
    :alt: layout of the first integrator
 
-Layout of the first integrator (386 x 143 um): the 40-unit common-centroid array of Cs1 and Ci1
+Layout of the first integrator (386 x 142 um): the 40-unit common-centroid array of Cs1 and Ci1
 with its dummy ring above, the switches and the OTA in one row below, and the channel of tracks
 between them.
 
@@ -268,16 +268,16 @@ Blocks
      - five gatedrives, one a level and phase, each line with a 45 fF wire estimate
    * - clockgen
      - 68
-     - logic at L = 1 um, line drivers at L = 0.5 um, bottom-plate delay about 8 ns, non-overlap about 15 ns, one doubler a phase
+     - logic at L = 1 um, line drivers at L = 0.5 um, bottom-plate delay about 25 ns, non-overlap about 15 ns, one doubler a phase
    * - ota
      - 12
      - current-mirror OTA, 10/10 um NMOS pair, self-cascoded sinks on the cmfb gate; 3 uA (OTA1), 2 uA (OTA2)
    * - cmfb
      - 28
-     - Cc = Cs_cm = 300 fF, bootswitches on the outputs, shared fixed-level gate lines elsewhere
+     - Cc = Cs_cm = 300 fF, bootswitches on the outputs that open on phase 1d, after the summing plate is sampled; shared fixed-level gate lines elsewhere
    * - integrator1 (drawn)
      - 70
-     - Cs1 = 1 pF, Ci1 = 4 pF a side in a 40-unit common-centroid array with a dummy ring; 386 x 143 um
+     - Cs1 = 1 pF, Ci1 = 4 pF a side in a 40-unit common-centroid array with a dummy ring; 386 x 142 um
    * - integrator2
      - 74
      - Cs2 = 0.4 pF, Cd2 = 0.2 pF, Ci2 = 0.8 pF a side

@@ -200,6 +200,38 @@ PSRR lost 20 dB in the drawn first integrator
    at the far edge, the totals of xp and xn agree within 1 fF, and psrr is 57 to 62 dB on two
    samples at typical.
 
+CMFB output switches kicked the outputs before the summing plate was sampled
+   After the tracks were mirrored, psrr still missed on 6 of 24 samples, worst 40.9 dB at
+   slow_cold on sample 6. Reruns of that sample's deck with the kit's mismatch kept on chosen
+   devices only (every draw still taken, the others scaled to nothing) gave 66.6 dB with no MOS
+   mismatch, 64.6 dB with the OTA's alone, 52.8 dB with the first integrator's switches alone and
+   46.1 dB with the two bootstrapped output switches of the CMFB alone, of which the gate-drive
+   devices carried most (47.5 dB). Those switches opened on phase 1, 4 ns before the gate line of
+   the summing-plate switch fell, so their turn-off charge, which follows the boosted gate and so
+   the supply and differs between the p and n switches by mismatch, moved the outputs while the
+   summing plate was being sampled. The ripple term of the output was a quarter period behind the
+   ripple, the mark of an error integrated every cycle. The output switches of both CMFBs now open
+   on phase 1d: sample 6 went from 40.9 to 51.1 dB and sample 3 from 48.0 to 62.8 dB.
+
+Bottom-plate delay shorter than the gate drivers' delay
+   The delayed phases fell 8 ns after their phases, but the shared gate lines fall about 6 ns
+   after theirs, so the summing-plate switches opened only 2 to 3 ns before the input and
+   reference switches at slow_cold. A delay of about 25 ns (600 fF in place of 200 fF) took
+   sample 6 to 54.1 dB and sample 3 to 64.9 dB. Moving the CMFB's phase-1 gate line to phase 1d
+   as well gave 53.1 and 67.7 dB, no clear gain, and was not kept.
+
+Supply ramps that stopped with the larger delay capacitor
+   With 600 fF delay capacitors, psrr samples stopped at a time step of 2.5e-19 s near 8.5 us of
+   the supply ramp, while the clock generator's logic comes up. 40 us decks of the same circuit
+   with other seeds stopped on 1 to 3 of 30 at slow_cold and 2 of 30 at typical. The same delay
+   from a 60 kOhm resistor and the 200 fF capacitor stopped on none of 40 and 30, and is kept.
+
+Open-integrator start that differed between the two psrr runs
+   One typical sample gave 21.4 dB: its first integration with the ripple on the supply ramp
+   differed from that of the clean run, so v1 stood 65 mV apart in the two runs and drifted
+   apart at different rates, which the fit read as a tone. The ripple now starts after the first
+   four clock cycles, so both runs share the start.
+
 Bootswitch that stayed off at slow_cold
    At slow_cold the CMFB's output switches (input near 0.49 V, clocked by phase 1) never turned
    on: their gates sat at 0.08 V at the end of phase 1, so the CMFB ran open, the output common

@@ -43,7 +43,8 @@ runs. Each figure says whether it comes from the schematic or from the extracted
      - PSRR of an open integrator. A mismatch offset integrates and drifts v1 by tens of millivolts,
        which a plain sine fit reads as millivolts at 1 kHz.
      - Ripple 0 and ripple 10 mV run in one deck by ``alterparam`` with the same mismatch draw, and
-       the 1 kHz Hann-weighted fit is taken of the difference of v1.
+       the 1 kHz Hann-weighted fit is taken of the difference of v1. The ripple starts after four
+       clock cycles, so that both runs integrate the same start-up.
      - psrr bench; ``tests/test_psrr.py`` (50 mV drift plus a 30 uV tone)
    * - DR5
      - high

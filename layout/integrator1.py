@@ -70,14 +70,14 @@ REFERENCE_P = [
 # sees the same kind of neighbour as its mate, and the supply keeps to the far edge. A supply-dependent
 # switch charge is common mode only while both sides load it equally: 24 fF more on xp than on xn,
 # and the supply beside xn alone, cost 20 dB of PSRR.
-GLOBAL = ["boost1", "inp", "inn", "ph1d", "ph1d_b", "ph1", "ph1_b", "tail", "odp", "odn", "omp", "omn", "tp", "tn",
+GLOBAL = ["boost1", "inp", "inn", "ph1d", "ph1d_b", "tail", "odp", "odn", "omp", "omn", "tp", "tn",
           "bp", "cmfb", "bn", "vss", "vcmo", "outp", "xp", "sp", "ap", "vrefp", "vcm", "vrefn", "an", "sn", "xn", "outn",
           "vbref", "ibias", "vdd"]
 LOWER = ["xp", "ibias", "xn", "cmfb", "odp", "odn", "dn", "dp", "dp_b", "dn_b", "gcm1", "gcm2", "gb1", "gb2", "gcmo"]
 SPINES = ["ibias", "odp", "odn", "cmfb"]
 PAIR_SPINES = ["xp", "xn"]
 SWITCH_PORTS = ["in", "out", "clk", "clk_b", "boost", "vdd", "vss"]
-PORT_LABELS = {"global": ["inp", "inn", "outp", "outn", "vrefp", "vrefn", "vcm", "vcmo", "vbref", "ibias", "ph1", "ph1_b",
+PORT_LABELS = {"global": ["inp", "inn", "outp", "outn", "vrefp", "vrefn", "vcm", "vcmo", "vbref", "ibias",
                           "ph1d", "ph1d_b", "boost1", "vdd", "vss"],
                "lower": ["dp", "dp_b", "dn", "dn_b", "gcm1", "gcm2", "gcmo", "gb1", "gb2"]}
 
@@ -223,8 +223,8 @@ def draw_integrator(drawing):
 
     # CMFB switches on the outputs
     x = well_right + 1.5 + 0.6 * len(SPINES) + 6.0
-    for names in ({"in": "outp", "out": "tp", "clk": "ph1", "clk_b": "ph1_b", "boost": "boost1"},
-                  {"in": "outn", "out": "tn", "clk": "ph1", "clk_b": "ph1_b", "boost": "boost1"}):
+    for names in ({"in": "outp", "out": "tp", "clk": "ph1d", "clk_b": "ph1d_b", "boost": "boost1"},
+                  {"in": "outn", "out": "tn", "clk": "ph1d", "clk_b": "ph1d_b", "boost": "boost1"}):
         drawing.place(switch, x, 0)
         placed.append((x, names))
         x += switch_width + 6.0

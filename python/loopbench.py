@@ -64,9 +64,9 @@ rin vins inn 10k
 xbias vdd 0 ibias1 ibias2 vbref vrefp vrefn vcm vcmo bias
 xclk clk ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 d d_b dp dp_b dn dn_b vdd 0 clockgen
 xlines vcm vcmo vbref ph1 ph1_b ph2 ph2_b ph2d ph2d_b boost1 boost2 gcm1 gcm2 gcmo gb1 gb2 vdd 0 gatelines
-xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1 ph1_b ph1d ph1d_b boost1
+xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1d ph1d_b boost1
 + dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd 0 gn1 gp1 xn1 xp1 cmo1 cmfb1 integrator1_open
-xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmo vbref ibias2 ph1 ph1_b ph1d ph1d_b boost1
+xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmo vbref ibias2 ph1d ph1d_b boost1
 + dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd 0 gn2 gp2 xn2 xp2 cmo2 cmfb2 integrator2_open
 xcmp v2p v2n ph1 cmpp cmpn vdd 0 comparator
 xlat cmpn cmpp d d_b vdd 0 srlatch

@@ -1,6 +1,6 @@
 * First integrator
 .subckt integrator1 inp inn outp outn vrefp vrefn vcm vcmo vbref ibias
-+ ph1 ph1_b ph1d ph1d_b boost1 dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd vss
++ ph1d ph1d_b boost1 dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd vss
 
 * input sampling, bottom-plate phase
 xsip inp ap ph1d ph1d_b boost1 vdd vss bootswitch
@@ -64,5 +64,5 @@ xcin16 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
 
 * amplifier and common-mode loop
 xota xn xp outp outn cmfb ibias vdd vss ota
-xcm outp outn cmfb vcmo vbref gb1 gcmo gb2 ph1 ph1_b boost1 vdd vss cmfb
+xcm outp outn cmfb vcmo vbref gb1 gcmo gb2 ph1d ph1d_b boost1 vdd vss cmfb
 .ends integrator1

@@ -1,6 +1,6 @@
 * Second integrator
 .subckt integrator2 inp inn outp outn vrefp vrefn vcm vcmo vbref ibias
-+ ph1 ph1_b ph1d ph1d_b boost1 dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd vss
++ ph1d ph1d_b boost1 dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd vss
 
 * sampling of v1, bottom-plate phase
 xsip inp tp ph1d ph1d_b boost1 vdd vss bootswitch
@@ -44,7 +44,7 @@ xcin4 xn outn cap_cmim w=11.5u l=11.5u $ unit of Ci2
 
 * amplifier and common-mode loop
 xota xn xp outp outn cmfb ibias vdd vss ota
-xcm outp outn cmfb vcmo vbref gb1 gcmo gb2 ph1 ph1_b boost1 vdd vss cmfb
+xcm outp outn cmfb vcmo vbref gb1 gcmo gb2 ph1d ph1d_b boost1 vdd vss cmfb
 
 * estimated wire and bottom-plate loads
 * The extracted first integrator carries 77 fF on each sampling plate, 220 fF on each summing

@@ -28,9 +28,9 @@ xclk clk ph1 ph1_b ph1d ph1d_b ph2 ph2_b ph2d ph2d_b boost1 boost2 d d_b dp dp_b
 xlines vcm vcmo vbref ph1 ph1_b ph2 ph2_b ph2d ph2d_b boost1 boost2 gcm1 gcm2 gcmo gb1 gb2 vdd vss gatelines
 
 * loop filter
-xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1 ph1_b ph1d ph1d_b boost1
+xint1 inp inn v1p v1n vrefp vrefn vcm vcmo vbref ibias1 ph1d ph1d_b boost1
 + dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd vss integrator1
-xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmo vbref ibias2 ph1 ph1_b ph1d ph1d_b boost1
+xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmo vbref ibias2 ph1d ph1d_b boost1
 + dp dp_b dn dn_b gcm1 gcm2 gcmo gb1 gb2 vdd vss integrator2
 
 * quantizer
