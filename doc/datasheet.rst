@@ -268,7 +268,7 @@ Blocks
      - five gatedrives, one a level and phase, each line with a 45 fF wire estimate
    * - clockgen
      - 68
-     - logic at L = 1 um, line drivers at L = 0.5 um, bottom-plate delay about 25 ns, non-overlap about 15 ns, one doubler a phase
+     - logic at L = 1 um, line drivers at L = 0.5 um, bottom-plate delay about 8 ns, non-overlap about 15 ns, one doubler a phase
    * - ota
      - 12
      - current-mirror OTA, 10/10 um NMOS pair, self-cascoded sinks on the cmfb gate; 3 uA (OTA1), 2 uA (OTA2)

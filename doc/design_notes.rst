@@ -214,17 +214,21 @@ CMFB output switches kicked the outputs before the summing plate was sampled
    on phase 1d: sample 6 went from 40.9 to 51.1 dB and sample 3 from 48.0 to 62.8 dB.
 
 Bottom-plate delay shorter than the gate drivers' delay
-   The delayed phases fell 8 ns after their phases, but the shared gate lines fall about 6 ns
-   after theirs, so the summing-plate switches opened only 2 to 3 ns before the input and
-   reference switches at slow_cold. A delay of about 25 ns (600 fF in place of 200 fF) took
-   sample 6 to 54.1 dB and sample 3 to 64.9 dB. Moving the CMFB's phase-1 gate line to phase 1d
-   as well gave 53.1 and 67.7 dB, no clear gain, and was not kept.
+   The delayed phases fall 8 ns after their phases, but the shared gate lines fall about 6 ns
+   after theirs, so the summing-plate switches open only 2 to 3 ns before the input and reference
+   switches at slow_cold. A delay of about 25 ns (600 fF in place of 200 fF) took sample 6 to
+   54.1 dB and sample 3 to 64.9 dB, and moving the CMFB's phase-1 gate line to phase 1d as well
+   gave 53.1 and 67.7 dB. Neither is kept: see the next note.
 
-Supply ramps that stopped with the larger delay capacitor
-   With 600 fF delay capacitors, psrr samples stopped at a time step of 2.5e-19 s near 8.5 us of
-   the supply ramp, while the clock generator's logic comes up. 40 us decks of the same circuit
-   with other seeds stopped on 1 to 3 of 30 at slow_cold and 2 of 30 at typical. The same delay
-   from a 60 kOhm resistor and the 200 fF capacitor stopped on none of 40 and 30, and is kept.
+Supply ramps that stopped with a longer delay
+   With the longer delay, runs stopped at a time step of 2.5e-19 s during the supply ramp (3.8 to
+   8.7 us), while the clock generator's logic comes up. 40 us decks of the psrr bench with 25
+   seeds a corner, and of the density and stress benches at nine DC inputs a corner, stopped on
+   none of 28 modulator decks with 20 kOhm, 2 with 30 kOhm and 4 with 60 kOhm (each with 200 fF),
+   and 600 fF with 20 kOhm stopped 1 to 3 psrr decks in 30. The CI run of commit d886bd9, with
+   60 kOhm, lost density at fast_hot +0.4, device_stress at fast_hot and the model run of the OTA
+   tail fault at fast_hot this way. The delay stays at 20 kOhm and 200 fF; a longer bottom-plate
+   margin needs a clock generator that comes up cleanly with it, which is not built.
 
 Open-integrator start that differed between the two psrr runs
    One typical sample gave 21.4 dB: its first integration with the ripple on the supply ramp

@@ -18,8 +18,8 @@ xph1n ph1 ph1_b vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
 * phase 1d rises with phase 1 and falls one delay after it
 * The pull-down clears the delay node as phase 1 rises, so both phases switch in one burst of
 * time steps and only the falling edge waits.
-xr1d ph1_b r1d vss rppd w=1u l=225u $ 60 kOhm, with the line driver and 200 fF about 25 ns to mid-supply: phase 1d must fall well after the gate lines, whose drivers add about 6 ns; at 20 kOhm the margin was 3 ns and cost 3 dB of PSRR
-xc1d r1d vss cap_cmim w=11.5u l=11.5u $ 200 fF delay capacitor; 600 fF with 20 kOhm stalled 1 to 3 slow_cold supply ramps in 30
+xr1d ph1_b r1d vss rppd w=1u l=75u $ 20 kOhm, with the line driver and 200 fF about 8 ns to mid-supply; 30 and 60 kOhm, and 600 fF, stopped supply ramps
+xc1d r1d vss cap_cmim w=11.5u l=11.5u $ 200 fF delay capacitor
 xf1d r1d ph1 vss vss sg13_lv_nmos w=0.5u l=0.5u $ clears the delay node as phase 1 rises
 xd1p ph1d r1d vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver
 xd1n ph1d r1d vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
@@ -43,7 +43,7 @@ xph2p ph2 ph2_b vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver
 xph2n ph2 ph2_b vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
 
 * phase 2d rises with phase 2 and falls one delay after it
-xr2d ph2_b r2d vss rppd w=1u l=225u $ 60 kOhm, as xr1d
+xr2d ph2_b r2d vss rppd w=1u l=75u $ 20 kOhm, as xr1d
 xc2d r2d vss cap_cmim w=11.5u l=11.5u $ 200 fF delay capacitor
 xf2d r2d ph2 vss vss sg13_lv_nmos w=0.5u l=0.5u $ clears the delay node as phase 2 rises
 xd2p ph2d r2d vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver, also the DAC gates
