@@ -75,12 +75,10 @@ the start of a 10 us supply ramp, so that the comparator is in reset while the s
 Results
 -------
 
-Figures come from the CI run of commit 4029e36 (``.ci/run`` in a fresh clone, ``signoff run`` of each
-configuration in ``signoff/``) unless the row names another run. "Extracted" means the drawn first
-integrator and bootstrapped switch are simulated from their extracted netlists beside the
-schematics of the other blocks. The comparator's latch was made 1 % asymmetric after that CI run
-(see the design notes), because its typical sine and power runs stopped at an exactly balanced
-first decision; those two rows come from ``signoff sim`` runs of the commit that carries the change.
+Figures come from the CI run of commit 5b13b2b (``.ci/run`` in a fresh clone with an empty HOME,
+``signoff run`` of each configuration in ``signoff/``; all three gave SIGNOFF PASS). "Extracted"
+means the drawn first integrator and bootstrapped switch are simulated from their extracted
+netlists beside the schematics of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -93,19 +91,19 @@ first decision; those two rows come from ``signoff sim`` runs of the commit that
      - status
    * - sndr (model, 200 Hz at -6 dBFS)
      - >= 56 dB
-     - 69.5 dB (69.5 to 70.0)
+     - 69.2 dB (69.2 to 69.9)
      - typical
      - model with block parameters
      - met
    * - sndr_stretch
      - >= 62 dB
-     - 69.5 dB
+     - 69.2 dB
      - typical
      - model
      - met (stretch)
    * - density_error at +-0.4 FS
      - <= 0.02 FS
-     - 0.0063 FS
+     - 0.0094 FS (0.0016 to 0.0094)
      - slow_cold, +0.4
      - extracted
      - met
@@ -117,22 +115,22 @@ first decision; those two rows come from ``signoff sim`` runs of the commit that
      - met
    * - function_typical: sine amplitude error
      - <= 0.02 FS
-     - 0.0019 FS (``signoff sim ... sine --corner typical``)
+     - 0.0020 FS
      - typical
      - extracted
      - met
    * - function_corners: sine amplitude error
      - <= 0.02 FS
-     - 0.0024 FS (0.0015 slow_cold, 0.0019 typical; ``signoff sim`` after the comparator change)
+     - 0.0025 FS
      - fast_hot
      - extracted
      - met
    * - psrr, 8 samples a corner
      - >= 50 dB
-     - 40.9 dB (6 of 24 samples under 50, the rest 47 to 71)
-     - slow_cold, sample 6
+     - 50.6 dB (24 samples, 50.6 to 70.2)
+     - fast_hot, sample 3
      - extracted
-     - open, in ``signoff/pending``
+     - met
    * - ota_gain
      - >= 40 dB
      - 47.8 dB
@@ -159,13 +157,13 @@ first decision; those two rows come from ``signoff sim`` runs of the commit that
      - met
    * - device_stress, +-0.8 FS from 50 Ohm
      - <= 1.3 V
-     - 1.253 V
+     - 1.260 V
      - fast_hot
      - extracted
      - met
    * - power
      - <= 30 uW
-     - 6.71 uW (``signoff sim ... power --corner typical``)
+     - 6.72 uW
      - typical
      - extracted
      - met
@@ -177,7 +175,7 @@ first decision; those two rows come from ``signoff sim`` runs of the commit that
      - met
    * - comparator_offset, 3 sigma of 8 samples (stretch)
      - <= 20 mV
-     - 14.6 mV (``signoff sim ... comparator --corner typical``)
+     - 14.6 mV
      - typical
      - schematic
      - met (stretch)
@@ -212,14 +210,16 @@ first decision; those two rows come from ``signoff sim`` runs of the commit that
      - extracted
      - met, DRC and LVS clean
 
-The whole of CI took 50 minutes of wall time and 333 CPU-minutes on 8 cores.
+The whole of CI took 45 minutes of wall time and 327 CPU-minutes on 8 cores.
 
 .. image:: density_vs_input.png
    :alt: bitstream density against DC input at three corners
 
 Bitstream density against DC input over 256 cycles after 32 of warm-up, from ``make dcsweep``
 (whole modulator, schematic with the extracted first integrator and bootswitch, ``doc/dcsweep.csv``
-at commit 65474c8, before the bootswitch's start device was widened). Every run finished, the
+at commit 65474c8, before the bootswitch's start device was widened, the comparator latch was made
+1 % asymmetric and the CMFB's output switches moved to phase 1d; the sweep was not run again on
+the present circuit, since one sweep takes about 5 CPU-hours). Every run finished, the
 largest error is 0.0063 of full scale, and after 64 cycles at 0.9 of full scale the loop returns
 to a density of 0.000 at zero input.
 

@@ -206,7 +206,9 @@ of 304 PSP devices. A looser reltol (3e-4 and 1e-3) stalled within 11 cycles. Th
 misses its 3 CPU-minute budget the same way (5.7 minutes). The CI sum is given in the closing
 section of each landing's record and below.
 
-The CI run of commit 4029e36 (``.ci/run`` in a fresh clone, ``python/costtable.py`` over its
+The CI run of commit 5b13b2b made 68 transients of 295 CPU-minutes in all (``python/costtable.py``
+over its ``build/signoff/dumsd2``), against the 240 of the budget, still missed. The CI run of
+commit 4029e36 (``.ci/run`` in a fresh clone, ``python/costtable.py`` over its
 ``build/signoff/dumsd2``) made 68 transients of 313 CPU-minutes in all, against the 240 of the
 budget, which is missed: psrr 148 CPU-minutes for 24 samples (6.2 a sample against 3), density
 111 for 6 runs (the model half's block runs are not in that figure), sine 36 for its two finished

@@ -28,30 +28,28 @@ Full scale is a bitstream density of +-1, which is +-0.5 V differential between 
 
 ## Results
 
-Figures come from the CI run of commit 4029e36 (`.ci/run` in a fresh clone, `signoff run` of each
-configuration in `signoff/`) unless the row names another run. "Extracted" means the drawn first
-integrator and bootstrapped switch are simulated from their extracted netlists beside the
-schematics of the other blocks. The comparator's latch was made 1 % asymmetric after that CI run
-(see the design notes), because its typical sine and power runs stopped at an exactly balanced
-first decision; those two rows come from `signoff sim` runs of the commit that carries the change.
+Figures come from the CI run of commit 5b13b2b (`.ci/run` in a fresh clone with an empty HOME,
+`signoff run` of each configuration in `signoff/`; all three gave SIGNOFF PASS). "Extracted" means
+the drawn first integrator and bootstrapped switch are simulated from their extracted netlists
+beside the schematics of the other blocks.
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
-| sndr (model, 200 Hz at -6 dBFS) | >= 56 dB | 69.5 dB (69.5 to 70.0) | typical | model with block parameters | met |
-| sndr_stretch | >= 62 dB | 69.5 dB | typical | model | met (stretch) |
-| density_error at +-0.4 FS | <= 0.02 FS | 0.0063 FS | slow_cold, +0.4 | extracted | met |
+| sndr (model, 200 Hz at -6 dBFS) | >= 56 dB | 69.2 dB (69.2 to 69.9) | typical | model with block parameters | met |
+| sndr_stretch | >= 62 dB | 69.2 dB | typical | model | met (stretch) |
+| density_error at +-0.4 FS | <= 0.02 FS | 0.0094 FS (0.0016 to 0.0094) | slow_cold, +0.4 | extracted | met |
 | model_agreement at +-0.4 FS | <= 0.02 FS | 0.0078 FS | typical, -0.4 | model against extracted | met |
-| function_typical: sine amplitude error | <= 0.02 FS | 0.0019 FS (`signoff sim ... sine --corner typical`) | typical | extracted | met |
-| function_corners: sine amplitude error | <= 0.02 FS | 0.0024 FS (0.0015 slow_cold, 0.0019 typical; `signoff sim` after the comparator change) | fast_hot | extracted | met |
-| psrr, 8 samples a corner | >= 50 dB | 40.9 dB (6 of 24 samples under 50, the rest 47 to 71) | slow_cold, sample 6 | extracted | open, in `signoff/pending` |
+| function_typical: sine amplitude error | <= 0.02 FS | 0.0020 FS | typical | extracted | met |
+| function_corners: sine amplitude error | <= 0.02 FS | 0.0025 FS | fast_hot | extracted | met |
+| psrr, 8 samples a corner | >= 50 dB | 50.6 dB (24 samples, 50.6 to 70.2) | fast_hot, sample 3 | extracted | met |
 | ota_gain | >= 40 dB | 47.8 dB | slow_cold | schematic, wiring from the extraction | met |
 | ota_phase_margin, worst of four loops | >= 60 deg | 71.8 deg | fast_hot | same | met |
 | cmfb_phase_margin | >= 45 deg | 84.9 deg | fast_hot | same | met |
 | switch_ron, 0.3 to 0.8 V | <= 20 kOhm | 7.43 kOhm (92 % variation) | slow_cold | extracted bootswitch | met |
-| device_stress, +-0.8 FS from 50 Ohm | <= 1.3 V | 1.253 V | fast_hot | extracted | met |
-| power | <= 30 uW | 6.71 uW (`signoff sim ... power --corner typical`) | typical | extracted | met |
+| device_stress, +-0.8 FS from 50 Ohm | <= 1.3 V | 1.260 V | fast_hot | extracted | met |
+| power | <= 30 uW | 6.72 uW | typical | extracted | met |
 | startup | <= 200 us | 56.4 us | typical | extracted | met |
-| comparator_offset, 3 sigma of 8 samples (stretch) | <= 20 mV | 14.6 mV (`signoff sim ... comparator --corner typical`) | typical | schematic | met (stretch) |
+| comparator_offset, 3 sigma of 8 samples (stretch) | <= 20 mV | 14.6 mV | typical | schematic | met (stretch) |
 | input_noise, an estimate from .noise and kT/C (stretch) | <= 30 uV | 34.9 uV (30.7 to 34.9) | fast_hot | schematic | missed (stretch) |
 | decimator_bench, decimator_reset | 0 failures, 0 unknown | 0, 0 | Icarus | logic | met |
 | decimator_route, setup, hold (5 % derate) | 0, >= 0 ns, >= 0 ns | 0, 73.1 ns, 0.167 ns | slow and fast libraries | logic | met |
@@ -60,7 +58,7 @@ first decision; those two rows come from `signoff sim` runs of the commit that c
 
 The planted faults (bootswitch capacitor to vss, OTA tail gate on vdd, comb delay shortened, a
 common-centroid unit on the wrong plate) are each caught by the row named in their entries.
-The whole of CI took 50 minutes of wall time and 333 CPU-minutes on 8 cores.
+The whole of CI took 45 minutes of wall time and 327 CPU-minutes on 8 cores.
 
 ## Using it
 
@@ -83,7 +81,10 @@ Longer runs that CI does not make have their own targets: `make dcsweep` (the wh
 DC inputs from -0.8 to +0.8 of full scale and an overload, results in `doc/dcsweep.csv`),
 `make crossings` (each block's shortest bench where the specification's ranges cross, results in
 `doc/crossings.rst`), `make flow` and `make rtl-check` (the decimator alone), `make plots` and
-`make layout-plots` (the pictures of `doc/`).
+`make layout-plots` (the pictures of `doc/`). Both tables were made before the CMFB's output
+switches moved to phase 1d: the DC sweep at commit 65474c8, and the crossings of the ota, cmfb,
+comparator, start-up and power benches before the bootswitch's start device was widened (ron, ota
+and cmfb were run again after that). Neither has been run on the present circuit.
 
 Raw files are read with spicelib's RawRead, which reads ngspice's binary and ascii files correctly;
 `python/rawfile.py` adds the checks that RawRead leaves out (a header with no data, a variable count
