@@ -211,7 +211,10 @@ CMFB output switches kicked the outputs before the summing plate was sampled
    the supply and differs between the p and n switches by mismatch, moved the outputs while the
    summing plate was being sampled. The ripple term of the output was a quarter period behind the
    ripple, the mark of an error integrated every cycle. The output switches of both CMFBs now open
-   on phase 1d: sample 6 went from 40.9 to 51.1 dB and sample 3 from 48.0 to 62.8 dB.
+   on phase 1d: in those reruns (schematic with the extracted first integrator) sample 6 went
+   from 40.9 to 51.1 dB and sample 3 from 48.0 to 62.8 dB. In the CI run of commit 5b13b2b, whose
+   relaid integrator draws its mismatch in another order, psrr is 50.6 to 70.2 dB over the 24
+   samples, worst at fast_hot sample 3.
 
 Bottom-plate delay shorter than the gate drivers' delay
    The delayed phases fall 8 ns after their phases, but the shared gate lines fall about 6 ns
