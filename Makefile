@@ -5,14 +5,16 @@ CONFIGS := $(wildcard signoff/bootswitch.toml signoff/integrator1.toml signoff/d
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 LAYOUT_SCRIPTS := layout/draw.py layout/bootswitch.py
+SWEEPS := $(wildcard sweeps/*.toml)
+SWEEP_JOBS ?= 2
 
-.PHONY: all build layout sim test pytest signoff plots layout-plots rtl-check flow dcsweep crossings clean
+.PHONY: all build layout sim test pytest signoff plots layout-plots rtl-check flow dcsweep crossings powerup seeds clean
 
 all: build
 
 # draw the layouts, check the configurations and the measurement code
 build: layout
-	@for config in $(CONFIGS) sweeps/dcsweep.toml sweeps/crossings.toml; do signoff validate $$config || exit 1; done
+	@for config in $(CONFIGS) $(SWEEPS); do signoff validate $$config || exit 1; done
 	$(PYTHON) -m compileall -q python
 
 # draw the layouts with the kit's PCells
@@ -45,13 +47,27 @@ rtl-check: build
 flow: build
 	signoff sim signoff/dumsd2.toml flow --out build/flow
 
-# whole-modulator DC inputs and overload, outside CI (several CPU-hours)
-dcsweep: build
-	$(PYTHON) python/dcsweep.py 4
+# Run a sweep outside CI and write its page under doc/ whatever the verdict, then return the
+# verdict. The commit is taken before the run, so the page names the tree that was simulated.
+sweep = commit=$$(git describe --always --dirty); status=0; \
+	signoff run sweeps/$(1).toml $(2) -j $(SWEEP_JOBS) --out build/sweeps/$(1) || status=$$?; \
+	$(PYTHON) python/sweeptable.py $(1) build/sweeps/$(1) --commit $$commit || exit 1; exit $$status
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# whole-modulator DC inputs and overload (several CPU-hours)
+dcsweep: build
+	$(call sweep,dcsweep,)
+
+# each block's shortest bench at the crossings of the specification's ranges
 crossings: build
-	$(PYTHON) python/crossings.py -j 2
+	$(call sweep,crossings,)
+
+# supply ramps of 10 us and 1 ms with the clock running, at the corners and crossings
+powerup: build
+	$(call sweep,powerup,)
+
+# psrr on seeds 10001 to 10016, beside the eight that CI uses
+seeds: build
+	$(call sweep,seeds,--seed 1)
 
 # regenerate the datasheet plots of doc/ (doc/dcsweep.csv comes from make dcsweep)
 plots: build

@@ -7,32 +7,30 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import benchrun  # noqa: E402
+import benchdeck  # noqa: E402
 import bitstream  # noqa: E402
-import loopgain  # noqa: E402
 import clocking  # noqa: E402
 import psrr  # noqa: E402
 import settling  # noqa: E402
 import sinefit  # noqa: E402
 
-CLOCK_PERIOD = benchrun.CLOCK_PERIOD
-WARMUP_CYCLES = benchrun.WARMUP_CYCLES
+CLOCK_PERIOD = benchdeck.CLOCK_PERIOD
+WARMUP_CYCLES = benchdeck.WARMUP_CYCLES
 SINE_FREQUENCY = 500.0
 SINE_AMPLITUDE = 0.125
 PSRR_WARMUP_CYCLES = 8
 PSRR_WINDOW_CYCLES = 64
 RIPPLE = 10e-3
-# The 1 GH hold inductors resonate with the node capacitances below a few kHz, so margins are read above.
-LOOP_SWEEP_START = 100e3
+
 
 
 def post_sine(folder):
-    vdd, vrefp, vrefn = (float(benchrun.setting(name)) for name in ("VDD", "VREFP", "VREFN"))
-    waves = benchrun.vectors(folder / "sine.raw")
-    cycles = WARMUP_CYCLES + benchrun.WINDOW_CYCLES
-    bits = bitstream.sample_bits(waves["time"], waves["d"], benchrun.bit_times(cycles), vdd / 2)[WARMUP_CYCLES:]
+    vdd, vrefp, vrefn = (float(benchdeck.setting(name)) for name in ("VDD", "VREFP", "VREFN"))
+    waves = benchdeck.vectors(folder / "sine.raw")
+    cycles = WARMUP_CYCLES + benchdeck.WINDOW_CYCLES
+    bits = bitstream.sample_bits(waves["time"], waves["d"], benchdeck.bit_times(cycles), vdd / 2)[WARMUP_CYCLES:]
     amplitude, _, offset = sinefit.hann_fit(bits, SINE_FREQUENCY, 1 / CLOCK_PERIOD, start=WARMUP_CYCLES * CLOCK_PERIOD)
-    v1, v1_cm, v2 = benchrun.window_start(waves)
+    v1, v1_cm, v2 = benchdeck.window_start(waves)
     print(f"v1_start = {v1:.6g}")
     print(f"v1_cm_start = {v1_cm:.6g}")
     print(f"v2_start = {v2:.6g}")
@@ -46,7 +44,7 @@ def post_psrr(folder):
     instants = clocking.phase2_ends(PSRR_WINDOW_CYCLES, CLOCK_PERIOD, first=PSRR_WARMUP_CYCLES)
     records = []
     for name in ("psrr_clean", "psrr_ripple"):
-        waves = benchrun.vectors(folder / f"{name}.raw", prefix="")
+        waves = benchdeck.vectors(folder / f"{name}.raw", prefix="")
         records.append(bitstream.sample(waves["time"], waves["v1p"] - waves["v1n"], instants))
     clean, ripple = records
     print(f"v1_drift = {clean[-1] - clean[0]:.6g}")
@@ -55,7 +53,7 @@ def post_psrr(folder):
 
 
 def post_startup(folder):
-    waves = benchrun.vectors(folder / "startup.raw")
+    waves = benchdeck.vectors(folder / "startup.raw")
     cycles = int(round(waves["time"][-1] / CLOCK_PERIOD))
     instants = clocking.phase1_middles(cycles, CLOCK_PERIOD)
     current_name = next((name for name in waves if "[ids]" in name), None)
@@ -75,30 +73,11 @@ def post_startup(folder):
     print(f"time_us = {(latest - ramp_end) * 1e6:.6g}")
 
 
-def post_loops(folder):
-    """Phase margin of every loop-gain sweep that the deck wrote, and the worst of them."""
-    files = sorted(folder.glob("loop_*.txt"))
-    if not files:
-        raise SystemExit(f"benchpost: no loop_*.txt in {folder}; the deck wrote no loop gain")
-    margins = {}
-    for path in files:
-        table = np.loadtxt(path, ndmin=2)
-        if table.shape[1] != 3:
-            raise SystemExit(f"benchpost: {path.name} holds {table.shape[1]} columns, not frequency, real and imaginary")
-        name = path.stem.removeprefix("loop_")
-        kept = table[table[:, 0] >= LOOP_SWEEP_START]
-        margins[name] = loopgain.phase_margin(kept[:, 0], kept[:, 1] + 1j * kept[:, 2])
-        print(f"margin_{name}_deg = {margins[name]:.6g}")
-    name, worst = loopgain.worst(margins)
-    print(f"benchpost: the worst loop is {name}")
-    print(f"phase_margin_deg = {worst:.6g}")
-
-
 def main():
-    posts = {"sine": post_sine, "psrr": post_psrr, "startup": post_startup, "loops": post_loops}
+    posts = {"sine": post_sine, "psrr": post_psrr, "startup": post_startup}
     if len(sys.argv) != 2 or sys.argv[1] not in posts:
         raise SystemExit(f"usage: benchpost.py {'|'.join(posts)}")
-    posts[sys.argv[1]](pathlib.Path(benchrun.setting("DIR")))
+    posts[sys.argv[1]](pathlib.Path(benchdeck.setting("DIR")))
 
 
 if __name__ == "__main__":

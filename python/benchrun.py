@@ -1,92 +1,21 @@
 """Command benches of the whole modulator: density, stress and noise."""
 
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import benchdeck  # noqa: E402
 import bitstream  # noqa: E402
-import clocking  # noqa: E402
+import model  # noqa: E402
+import modelbench  # noqa: E402
 import noise_estimate  # noqa: E402
-import rawfile  # noqa: E402
 import stress  # noqa: E402
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEVELS = ["spice/gatelines.sp", "spice/integrator2.sp", "spice/modulator.sp"]
-CLOCK_PERIOD = 1 / 64e3
-WARMUP_CYCLES = 32
-WINDOW_CYCLES = 256
-MODULATOR_PORTS = "vinp vinn vrefp vrefn clk dout vdd 0"
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                    r"no such vector|Unable to open|doAnalyses: .*(abort|fail)", re.M)
-
-
-def setting(name, default=None):
-    """One of the values that signoff passes in the environment."""
-    value = os.environ.get(f"SIGNOFF_{name}", default)
-    if value is None or value == "":
-        raise SystemExit(f"benchrun: SIGNOFF_{name} is not set; run this through signoff")
-    return value
-
-
-def sources(vdd, vrefp, vrefn, input_lines):
-    """Supply, references, clock and the given input sources, each through its source impedance."""
-    return "\n".join([
-        f"vsup vdds 0 pwl(0 0 10u {vdd})", "rsup vdds vdd 1",
-        f"vrp vrps 0 {vrefp}", "rrp vrps vrefp 1k",
-        f"vrn vrns 0 {vrefn}", "rrn vrns vrefn 1k",
-        f"vclk clks 0 pulse(0 {vdd} {CLOCK_PERIOD:.6g} 5n 5n {CLOCK_PERIOD / 2 - 5e-9:.6g} {CLOCK_PERIOD:.6g})", "rclk clks clk 50",
-        *input_lines,
-        f"xmod {MODULATOR_PORTS} modulator", "cout dout 0 10f",
-    ])
-
-
-def deck(title, body, control, options=()):
-    """A whole deck around the corner's header, the cells and the levels above them."""
-    header, netlist = setting("HEADER"), setting("NETLIST")
-    levels = [f'.include "{ROOT / level}"' for level in LEVELS]
-    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', *levels, *options, body,
-                      ".control", "set num_threads=1", *control, ".endc", ".end", ""])
-
-
-def simulate(folder, name, text):
-    """Run one deck in the run folder; any ngspice error ends the bench with a non-zero exit."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
-        line = next((line for line in log.split("\n") if ERRORS.search(line)), f"exit code {done.returncode}")
-        raise SystemExit(f"benchrun: ngspice failed in {name}: {line.strip()}; see {folder / name}.log")
-    return log
-
-
-def bit_times(cycles):
-    """Instants in the middle of each phi2, where D holds the decision of that cycle."""
-    return clocking.bit_instants(cycles, CLOCK_PERIOD)
-
-
-def window_start(waves):
-    """v1 and v2 (differential) and v1's common mode at the first instant of the window."""
-    start = WARMUP_CYCLES * CLOCK_PERIOD
-    at = {name: float(np.interp(start, waves["time"], waves[name])) for name in ("v1p", "v1n", "v2p", "v2n")}
-    return at["v1p"] - at["v1n"], (at["v1p"] + at["v1n"]) / 2, at["v2p"] - at["v2n"]
-
-
-def vectors(path, prefix="xmod."):
-    """The vectors of a raw file by their short names: v(xmod.d) becomes d."""
-    waves, _ = rawfile.read_raw(path)
-    short = {}
-    for name, value in waves.items():
-        inner = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        short[inner.removeprefix(prefix)] = np.real(value)
-    return short
+from benchdeck import (CLOCK_PERIOD, LEVELS, MODULATOR_PORTS, ROOT, WARMUP_CYCLES, WINDOW_CYCLES,  # noqa: E402
+                       bit_times, deck, setting, simulate, sources, vectors, window_start)
 
 
 def run_density(folder):
@@ -111,8 +40,6 @@ def run_density(folder):
     print(f"error = {bitstream.density_error(density, level):.6g}", flush=True)
 
     # run the model over the same window from the same start, with this corner's block parameters
-    import model  # noqa: E402
-    import modelbench  # noqa: E402
     parameters, figures = modelbench.block_parameters(folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -186,15 +113,6 @@ OTA_LOAD = "1.5p"
 FEEDBACK_FACTOR = 0.8
 
 
-def sampling_capacitor_lines():
-    """Cs1 of one side, copied from the first integrator onto a test node."""
-    text = (ROOT / "spice/integrator1.sp").read_text()
-    lines = re.findall(r"(?m)^(xcsp\d+) sp ap (cap_cmim .*?)(?:\s\$.*)?$", text)
-    if not lines:
-        raise SystemExit("benchrun: no Cs1 units (xcsp*) found in spice/integrator1.sp")
-    return [f"{name} cst 0 {rest}" for name, rest in lines]
-
-
 def run_noise(folder):
     vdd, vrefp, vrefn, temp = (float(setting(name)) for name in ("VDD", "VREFP", "VREFN", "TEMP"))
     print(f"noise: first OTA and Cs1 at {setting('CORNER')}", flush=True)
@@ -208,7 +126,7 @@ def run_noise(folder):
         "ecm cm 0 value={v(vbref) + 10*((v(op)+v(on))/2 - v(vcmo))}",
         f"cl1 op 0 {OTA_LOAD}", f"cl2 on 0 {OTA_LOAD}",
         ".nodeset v(op)=0.5 v(on)=0.5 v(ip)=0.55 v(in)=0.55 v(cm)=0.4",
-        "vcs cst 0 dc 0 ac 1", *sampling_capacitor_lines(),
+        "vcs cst 0 dc 0 ac 1", *benchdeck.sampling_capacitor_lines(),
     ])
     control = [
         "op", "print v(op) v(on) v(ip) v(in)",

@@ -8,26 +8,16 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import benchpost  # noqa: E402
-import benchrun  # noqa: E402
+import benchdeck  # noqa: E402
 import loopgain  # noqa: E402
 
-PERIOD = benchrun.CLOCK_PERIOD
+PERIOD = benchdeck.CLOCK_PERIOD
 SETTLE_CYCLES = 16
 # Sample the settled nodes 0.3 us before each phase ends, after the switches have settled.
 PHASE_ENDS = {"phi1": (SETTLE_CYCLES + 0.5) * PERIOD - 0.3e-6, "phi2": (SETTLE_CYCLES + 1) * PERIOD - 0.3e-6}
 STOP = (SETTLE_CYCLES + 1) * PERIOD
-
-# The first integrator's drawn cell carries no wire estimates, so its open copy gets the wiring
-# that the extraction of its layout gives each net (rounded).
-FIRST_INTEGRATOR_LOADS = """xwap ap vss cparasitic c=125f
-xwan an vss cparasitic c=125f
-xwsp sp vss cparasitic c=77f
-xwsn sn vss cparasitic c=77f
-xwxp xp vss cparasitic c=220f
-xwxn xn vss cparasitic c=220f
-xwop outp vss cparasitic c=330f
-xwon outn vss cparasitic c=330f"""
+# The 1 GH hold inductors resonate with the node capacitances below a few kHz, so margins are read above.
+LOOP_SWEEP_START = 100e3
 
 # Nodes that only leakage sets at DC, held through 1 GH in the ac steps.
 ALWAYS_HELD = ["xn1", "xp1", "cmfb1", "xn2", "xp2", "cmfb2", "xbias.nb", "d", "d_b"]
@@ -113,7 +103,7 @@ bhold s 0 v={{value}} + ((v(outp)+v(outn))/2 - {{target}})
 
 def open_level(name, loads=""):
     """The integrator's schematic with its OTA inputs and CMFB output brought out as ports."""
-    text = (benchrun.ROOT / "spice" / f"{name}.sp").read_text()
+    text = (benchdeck.ROOT / "spice" / f"{name}.sp").read_text()
     body = re.search(rf"(?ms)^\.subckt {name}\b(.*?)^\.ends {name}\b", text)
     if body is None:
         raise SystemExit(f"loopbench: no subcircuit {name} in spice/{name}.sp")
@@ -146,7 +136,7 @@ def hold_lines(values, held, common=None):
 
 
 def network(vdd, vrefp, vrefn, supply, clock, holds):
-    levels = open_level("integrator1", FIRST_INTEGRATOR_LOADS) + open_level("integrator2")
+    levels = open_level("integrator1", benchdeck.FIRST_INTEGRATOR_LOADS) + open_level("integrator2")
     text = NETWORK.format(supply=supply, vrefp=vrefp, vrefn=vrefn, clock=clock)
     return levels + text + "\n".join(holds)
 
@@ -158,8 +148,8 @@ def settle(folder, vdd, vrefp, vrefn):
     body = network(vdd, vrefp, vrefn, f"pwl(0 0 10u {vdd})", clock, hold_lines({node: 0.0 for node in nodes}, ()))
     saved = " ".join(nodes + ["v1p", "v1n", "v2p", "v2n", "vcmo", "vdd"])
     control = [f"save {saved}", f"tran 0.2u {STOP:.6g} 0 0.2u uic", "set filetype=binary", f"write settle.raw {saved}", "rusage all"]
-    benchrun.simulate(folder, "settle", benchrun.deck("dumsd2 loop-gain settling run", body, control))
-    waves = benchrun.vectors(folder / "settle.raw", prefix="")
+    benchdeck.simulate(folder, "settle", benchdeck.deck("dumsd2 loop-gain settling run", body, control))
+    waves = benchdeck.vectors(folder / "settle.raw", prefix="")
     if waves["time"][-1] < STOP * 0.999:
         raise SystemExit(f"loopbench: the settling run stopped at {waves['time'][-1]:.4g} s")
     sampled, commons = {}, {}
@@ -173,10 +163,11 @@ def settle(folder, vdd, vrefp, vrefn):
     vcmo = float(np.interp(PHASE_ENDS["phi2"], waves["time"], waves["vcmo"]))
     print(f"vcmo_tran = {vcmo:.6g}")
     errors = []
-    for first, second in (("v1p", "v1n"), ("v2p", "v2n")):
+    for index, (first, second) in enumerate((("v1p", "v1n"), ("v2p", "v2n")), start=1):
         common = (np.interp(PHASE_ENDS["phi2"], waves["time"], waves[first]) + np.interp(PHASE_ENDS["phi2"], waves["time"], waves[second])) / 2
-        errors.append(abs(common - vcmo))
-    print(f"cm_error_mv = {max(errors) * 1e3:.6g}")
+        errors.append(common - vcmo)
+        print(f"cm{index}_error_mv = {errors[-1] * 1e3:.6g}")
+    print(f"cm_error_mv = {max(abs(error) for error in errors) * 1e3:.6g}")
     supply = float(np.interp(PHASE_ENDS["phi2"], waves["time"], waves["vdd"]))
     return sampled, commons, supply
 
@@ -222,7 +213,7 @@ def loop_gains(folder, loops, vdd, vrefp, vrefn):
                    "print (v(v1p)+v(v1n))/2 (v(v2p)+v(v2n))/2 v(cmfb1) v(cmfb2)"]
         for loop in loops:
             control += loop_lines(loop, phase)
-        log = benchrun.simulate(folder, f"ac_{phase}", benchrun.deck(f"dumsd2 loop gains, {phase} network", body, control))
+        log = benchdeck.simulate(folder, f"ac_{phase}", benchdeck.deck(f"dumsd2 loop gains, {phase} network", body, control))
         for line in log.splitlines():
             if line.startswith(("(v(v1p)+v(v1n))/2 =", "(v(v2p)+v(v2n))/2 =")):
                 name = "cm1" if "v1p" in line else "cm2"
@@ -239,7 +230,7 @@ def read_table(path):
 def run_ota(folder):
     """Differential gain and loop margins of both OTAs in both phase networks."""
     loops = ("ota1", "ota2")
-    loop_gains(folder, loops, *(float(benchrun.setting(name)) for name in ("VDD", "VREFP", "VREFN")))
+    loop_gains(folder, loops, *(float(benchdeck.setting(name)) for name in ("VDD", "VREFP", "VREFN")))
     gains = {}
     for path in sorted(folder.glob("gain_ota*_phi*.txt")):
         name = path.stem.removeprefix("gain_")
@@ -250,20 +241,39 @@ def run_ota(folder):
     name, worst = loopgain.worst(gains)
     print(f"loopbench: the lowest gain is {name}")
     print(f"dc_gain_db = {worst:.6g}")
-    benchpost.post_loops(folder)
+    post_loops(folder)
 
 
 def run_cmfb(folder):
     """Common-mode loop margins of both CMFBs in both phase networks."""
-    loop_gains(folder, ("cm1", "cm2"), *(float(benchrun.setting(name)) for name in ("VDD", "VREFP", "VREFN")))
-    benchpost.post_loops(folder)
+    loop_gains(folder, ("cm1", "cm2"), *(float(benchdeck.setting(name)) for name in ("VDD", "VREFP", "VREFN")))
+    post_loops(folder)
+
+
+def post_loops(folder):
+    """Phase margin of every loop-gain sweep that the deck wrote, and the worst of them."""
+    files = sorted(folder.glob("loop_*.txt"))
+    if not files:
+        raise SystemExit(f"loopbench: no loop_*.txt in {folder}; the deck wrote no loop gain")
+    margins = {}
+    for path in files:
+        table = np.loadtxt(path, ndmin=2)
+        if table.shape[1] != 3:
+            raise SystemExit(f"loopbench: {path.name} holds {table.shape[1]} columns, not frequency, real and imaginary")
+        name = path.stem.removeprefix("loop_")
+        kept = table[table[:, 0] >= LOOP_SWEEP_START]
+        margins[name] = loopgain.phase_margin(kept[:, 0], kept[:, 1] + 1j * kept[:, 2])
+        print(f"margin_{name}_deg = {margins[name]:.6g}")
+    name, worst = loopgain.worst(margins)
+    print(f"loopbench: the worst loop is {name}")
+    print(f"phase_margin_deg = {worst:.6g}")
 
 
 def main():
     benches = {"ota": run_ota, "cmfb": run_cmfb}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit("usage: loopbench.py ota|cmfb")
-    benches[sys.argv[1]](pathlib.Path(benchrun.setting("DIR")))
+    benches[sys.argv[1]](pathlib.Path(benchdeck.setting("DIR")))
 
 
 if __name__ == "__main__":

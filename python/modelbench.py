@@ -10,8 +10,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import benchrun  # noqa: E402
-import loopbench  # noqa: E402
+import benchdeck  # noqa: E402
 import model  # noqa: E402
 import sndr  # noqa: E402
 
@@ -58,7 +57,7 @@ def bench_deck(path, title):
     (spice/integrator1.sp, spice/integrator2.sp) and is kept by its path in this tree.
     """
     deck = ROOT / path
-    header, netlist = benchrun.setting("HEADER"), benchrun.setting("NETLIST")
+    header, netlist = benchdeck.setting("HEADER"), benchdeck.setting("NETLIST")
     cells = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text())}
     kept = []
     in_param = False
@@ -105,7 +104,7 @@ def ota_run_gains(log, returncode):
 
 def ota_gains(folder):
     """DC gain of both OTAs in their integrating (phi2) loops, from the ota bench in its own folder."""
-    print(f"modelbench: ota bench at {benchrun.setting('CORNER')}", flush=True)
+    print(f"modelbench: ota bench at {benchdeck.setting('CORNER')}", flush=True)
     run = pathlib.Path(folder) / "ota"
     run.mkdir(parents=True, exist_ok=True)
     done = subprocess.run([sys.executable, str(ROOT / "python/loopbench.py"), "ota"], cwd=ROOT,
@@ -117,8 +116,8 @@ def ota_gains(folder):
 
 def offset(folder):
     """Comparator offset (trip point) from the comparator deck."""
-    print(f"modelbench: comparator deck at {benchrun.setting('CORNER')}", flush=True)
-    log = benchrun.simulate(folder, "comparator",
+    print(f"modelbench: comparator deck at {benchdeck.setting('CORNER')}", flush=True)
+    log = benchdeck.simulate(folder, "comparator",
                             bench_deck("benches/comparator.sp", "dumsd2 model bench, comparator offset"))
     return figure(log, "offset_mv", "the comparator deck")
 
@@ -152,12 +151,12 @@ def input_device(netlist):
 
 def capacitances(folder):
     """Cs1, Ci1, Ci2 (one side) and the gate capacitance of one OTA input device, by a short .ac."""
-    print(f"modelbench: capacitor .ac at {benchrun.setting('CORNER')}", flush=True)
-    device = input_device(pathlib.Path(benchrun.setting("NETLIST")).read_text())
+    print(f"modelbench: capacitor .ac at {benchdeck.setting('CORNER')}", flush=True)
+    device = input_device(pathlib.Path(benchdeck.setting("NETLIST")).read_text())
 
     # Hold the input device near its operating point: gate at VCM, source at the tail, drain at the mirror.
     body = "\n".join([
-        "vcs cst 0 dc 0 ac 1", *benchrun.sampling_capacitor_lines(),
+        "vcs cst 0 dc 0 ac 1", *benchdeck.sampling_capacitor_lines(),
         "vci1 ci1 0 dc 0 ac 1", *unit_lines("spice/integrator1.sp", r"xcip\d+", "ci1"),
         "vci2 ci2 0 dc 0 ac 1", *unit_lines("spice/integrator2.sp", r"xcip\d+", "ci2"),
         "vgate gin 0 dc 0.55 ac 1", "vtail gtail 0 dc 0.25", "vmirror gmirror 0 dc {vdd-0.45}",
@@ -167,10 +166,10 @@ def capacitances(folder):
                *(f"let {name} = -imag(i(v{name}))/(2*pi*1k)" for name in ("cs", "ci1", "ci2", "gate")),
                *(f"print {name}" for name in ("cs", "ci1", "ci2", "gate"))]
     text = "\n".join([
-        "* dumsd2 model bench, capacitors", f'.include "{benchrun.setting("HEADER")}"',
-        f'.include "{benchrun.setting("NETLIST")}"', body,
+        "* dumsd2 model bench, capacitors", f'.include "{benchdeck.setting("HEADER")}"',
+        f'.include "{benchdeck.setting("NETLIST")}"', body,
         ".control", "set num_threads=1", *control, ".endc", ".end", ""])
-    log = benchrun.simulate(folder, "capacitors", text)
+    log = benchdeck.simulate(folder, "capacitors", text)
     values = {name: figure(log, name, "the capacitor .ac") for name in ("cs", "ci1", "ci2", "gate")}
     for name, value in values.items():
         if value <= 0:
@@ -192,7 +191,7 @@ def ktc_sample(capacitance, temp_c):
 def block_parameters(folder):
     """Every model parameter that block runs of this corner give, with the figures behind them."""
     folder = pathlib.Path(folder)
-    temp = float(benchrun.setting("TEMP"))
+    temp = float(benchdeck.setting("TEMP"))
     capacitors = capacitances(folder)
     gains = ota_gains(folder)
     trip = offset(folder)
@@ -200,7 +199,7 @@ def block_parameters(folder):
     ktc = ktc_sample(capacitors["cs"], temp)
 
     # The drawn first integrator carries no wire estimate; the ota bench's extracted loads stand in.
-    wire1 = wire_estimate(loopbench.FIRST_INTEGRATOR_LOADS, "the ota bench's first-integrator loads")
+    wire1 = wire_estimate(benchdeck.FIRST_INTEGRATOR_LOADS, "the ota bench's first-integrator loads")
     wire2 = wire_estimate((ROOT / "spice/integrator2.sp").read_text(), "spice/integrator2.sp")
     parasitic1 = (capacitors["gate"] + wire1) / capacitors["ci1"]
     parasitic2 = (capacitors["gate"] + wire2) / capacitors["ci2"]
@@ -220,8 +219,8 @@ def coefficients(folder):
 
 
 def main():
-    folder = pathlib.Path(benchrun.setting("DIR"))
-    corner = benchrun.setting("CORNER")
+    folder = pathlib.Path(benchdeck.setting("DIR"))
+    corner = benchdeck.setting("CORNER")
     parameters, figures = block_parameters(folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

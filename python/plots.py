@@ -15,8 +15,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import benchpost  # noqa: E402
-import benchrun  # noqa: E402
+import benchdeck  # noqa: E402
+import loopbench  # noqa: E402
 import loopgain  # noqa: E402
 import model  # noqa: E402
 import sndr  # noqa: E402
@@ -56,7 +56,7 @@ def read_dcsweep(path):
     """Curve points of the DC sweep table by corner, and its comment lines; overload rows are left out."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise PlotError(f"{path} does not exist; run python/dcsweep.py first")
+        raise PlotError(f"{path} does not exist; run make dcsweep first")
     lines = path.read_text().splitlines()
     note = " ".join(line.lstrip("# ").strip() for line in lines if line.startswith("#"))
     rows = [line for line in lines if line.strip() and not line.startswith("#")]
@@ -127,7 +127,7 @@ def read_loop(path):
 
 def loop_margin(frequency, gain):
     """Phase margin read above the hold resonances, as the loop benches read it."""
-    kept = frequency >= benchpost.LOOP_SWEEP_START
+    kept = frequency >= loopbench.LOOP_SWEEP_START
     return loopgain.phase_margin(frequency[kept], gain[kept])
 
 
@@ -171,9 +171,9 @@ def _save(figure, path):
 
 def plot_switch(folder, run, path):
     """Bootstrapped gate against the switch input at 0.3, 0.55 and 0.8 V, last two cycles."""
-    waves = benchrun.vectors(folder / "ron.raw", prefix="")
+    waves = benchdeck.vectors(folder / "ron.raw", prefix="")
     time = waves["time"]
-    shown = time > time[-1] - 2 * benchrun.CLOCK_PERIOD
+    shown = time > time[-1] - 2 * benchdeck.CLOCK_PERIOD
     figure, axis = plt.subplots(figsize=SIZE)
     for index, colour in zip((1, 2, 3), ("tab:blue", "tab:orange", "tab:green")):
         axis.plot(time[shown] * 1e6, waves[f"xs{index}.gate"][shown], color=colour, lw=1,
@@ -224,15 +224,15 @@ def plot_loops(folder, run, path):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(SIZE[0], 4.4), sharex=True)
     for (amplifier, (network, margin)), colour in zip(chosen.items(), ("tab:blue", "tab:orange")):
         frequency, gain = loops[f"{amplifier}_{network}"]
-        crossing, _ = loopgain.unity_crossing(frequency[frequency >= benchpost.LOOP_SWEEP_START],
-                                              gain[frequency >= benchpost.LOOP_SWEEP_START])
+        crossing, _ = loopgain.unity_crossing(frequency[frequency >= loopbench.LOOP_SWEEP_START],
+                                              gain[frequency >= loopbench.LOOP_SWEEP_START])
         label = f"{amplifier.upper()} in {network}, margin {margin:.1f} deg at {crossing / 1e6:.2f} MHz"
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=colour, lw=1, label=label)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=colour, lw=1)
         phase.axvline(crossing, color=colour, ls=":", lw=0.8)
     magnitude.axhline(0, color="grey", lw=0.6)
     phase.axhline(-180, color="grey", lw=0.6)
-    phase.axvspan(frequency[0], benchpost.LOOP_SWEEP_START, color="grey", alpha=0.12, lw=0)
+    phase.axvspan(frequency[0], loopbench.LOOP_SWEEP_START, color="grey", alpha=0.12, lw=0)
     magnitude.set_ylabel("|T| (dB)")
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
@@ -242,7 +242,7 @@ def plot_loops(folder, run, path):
     magnitude.set_title("Differential loop gain of each OTA in its worse phase network, tt, 1.0 V, 27 C "
                         "(schematic)", fontsize=9)
     _footnote(figure, f"python/plots.py from loop_*.txt of {run}; "
-                      f"margins are read above {benchpost.LOOP_SWEEP_START / 1e3:.0f} kHz (shaded below)")
+                      f"margins are read above {loopbench.LOOP_SWEEP_START / 1e3:.0f} kHz (shaded below)")
     _save(figure, path)
 
 
@@ -308,7 +308,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from named runs")
     parser.add_argument("--ron", required=True, help="--out folder of the ron bench at slow_cold")
     parser.add_argument("--ota", required=True, help="--out folder of the ota bench at typical")
-    parser.add_argument("--dcsweep", required=True, help="table written by python/dcsweep.py")
+    parser.add_argument("--dcsweep", required=True, help="table written by make dcsweep (python/sweeptable.py)")
     parser.add_argument("--model", required=True, help="work folder for the model run")
     parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder for the PNG files")
     parser.add_argument("--only", help="these plots alone, with commas between them (ron_vs_input,spectrum)")

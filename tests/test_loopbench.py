@@ -9,7 +9,7 @@ import loopbench
 def integrator(tmp_path, monkeypatch):
     spice = tmp_path / "spice"
     spice.mkdir()
-    monkeypatch.setattr(loopbench.benchrun, "ROOT", tmp_path)
+    monkeypatch.setattr(loopbench.benchdeck, "ROOT", tmp_path)
     return spice
 
 

@@ -24,7 +24,7 @@ def test_dcsweep_curves_sorted_without_overload():
 
 
 def test_dcsweep_missing_file_fails(tmp_path):
-    with pytest.raises(PlotError, match="does not exist; run python/dcsweep.py"):
+    with pytest.raises(PlotError, match="does not exist; run make dcsweep"):
         plots.read_dcsweep(tmp_path / "dcsweep.csv")
 
 

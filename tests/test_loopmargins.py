@@ -1,9 +1,9 @@
-"""Loop-gain post script of the ota and cmfb benches"""
+"""Phase margins of the loop benches"""
 
 import numpy as np
 import pytest
 
-import benchpost
+import loopbench
 
 
 def two_pole_loop(gain, first, second, freq):
@@ -29,7 +29,7 @@ def analytic_margin(gain, first, second):
 def test_worst_of_two_loops_in_both_orders(tmp_path, capsys, order):
     write_loop(tmp_path / f"loop_{order[0]}.txt", 1000, 1e3, 1e6)
     write_loop(tmp_path / f"loop_{order[1]}.txt", 1000, 1e3, 3e6)
-    benchpost.post_loops(tmp_path)
+    loopbench.post_loops(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     worst = float(printed["phase_margin_deg"])
     assert worst == pytest.approx(analytic_margin(1000, 1e3, 1e6), abs=0.5)
@@ -38,13 +38,13 @@ def test_worst_of_two_loops_in_both_orders(tmp_path, capsys, order):
 
 def test_missing_loop_files_fail(tmp_path):
     with pytest.raises(SystemExit, match="no loop_"):
-        benchpost.post_loops(tmp_path)
+        loopbench.post_loops(tmp_path)
 
 
 def test_garbled_loop_file_fails(tmp_path):
     np.savetxt(tmp_path / "loop_x.txt", np.ones((5, 2)))
     with pytest.raises(SystemExit, match="columns"):
-        benchpost.post_loops(tmp_path)
+        loopbench.post_loops(tmp_path)
 
 
 def test_sweep_below_the_hold_resonances_is_left_out(tmp_path, capsys):
@@ -52,6 +52,6 @@ def test_sweep_below_the_hold_resonances_is_left_out(tmp_path, capsys):
     loop = two_pole_loop(1000, 1e3, 1e6, freq)
     loop[freq < 50e3] *= -1
     np.savetxt(tmp_path / "loop_held.txt", np.column_stack([freq, loop.real, loop.imag]))
-    benchpost.post_loops(tmp_path)
+    loopbench.post_loops(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["phase_margin_deg"]) == pytest.approx(analytic_margin(1000, 1e3, 1e6), abs=0.5)
