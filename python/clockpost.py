@@ -16,7 +16,7 @@ import settling  # noqa: E402
 from benchdeck import CLOCK_PERIOD, ROOT, setting  # noqa: E402
 
 MEASURED_CYCLES = 8
-CLOCK_START = 2 * CLOCK_PERIOD
+CLOCK_START = CLOCK_PERIOD
 LEAVE_FRACTION = 0.1
 TURN_ON_SETTLE = 20e-9
 
@@ -252,11 +252,31 @@ def clock_figures(waves, vdd, first_edge=CLOCK_START):
     return figures
 
 
+RECORDS = ("clock_high", "clock_low")
+GREATEST_WORST = ("charge_loss_pct",)
+
+
+def worst_figures(records):
+    """The worst of each figure over several records: the greatest for a loss, else the least."""
+    if not records:
+        raise ClockError("no records to combine")
+    names = list(records[0])
+    if any(list(record) != names for record in records):
+        raise ClockError("the records do not hold the same figures")
+    pick_worst = {name: max if name in GREATEST_WORST else min for name in names}
+    return {name: pick_worst[name](record[name] for record in records) for name in names}
+
+
 def post_clock(folder):
     vdd = float(setting("VDD"))
     print(f"clockpost: clock edges at {setting('CORNER')}, VDD = {vdd:g} V, last {MEASURED_CYCLES} cycles", flush=True)
+    records = []
     try:
-        figures = clock_figures(vectors(folder / "clock.raw"), vdd)
+        for name in RECORDS:
+            records.append(clock_figures(vectors(folder / f"{name}.raw"), vdd))
+            print(f"clockpost: {name}: overdrive {records[-1]['overdrive_min_vdd']:.3f} of VDD, "
+                  f"break before make {records[-1]['bbm_min_ns']:.2f} ns", flush=True)
+        figures = worst_figures(records)
     except (ClockError, rawfile.RawFileError) as error:
         raise SystemExit(f"clockpost: {error}") from None
     for name, value in figures.items():

@@ -43,4 +43,6 @@ xdm1 vcm vss cap_cmim w=40.8u l=40.8u $ 2.5 pF, half of the VCM decoupling
 xdm2 vcm vss cap_cmim w=40.8u l=40.8u $ 2.5 pF
 xdo1 vcmo vss cap_cmim w=40.8u l=40.8u $ 2.5 pF, half of the VCMO decoupling
 xdo2 vcmo vss cap_cmim w=40.8u l=40.8u $ 2.5 pF
+xdr1 vbref vss cap_cmim w=40.8u l=40.8u $ 2.5 pF, half of the VBREF decoupling. The replica alone let the gate drivers' bottom-plate charge move VBREF by up to 90 mV while the CMFB sampled it
+xdr2 vbref vss cap_cmim w=40.8u l=40.8u $ 2.5 pF
 .ends bias

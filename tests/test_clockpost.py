@@ -233,10 +233,25 @@ def test_clock_figures_refuse_a_short_record():
         clockpost.clock_figures(waves, VDD, first_edge=PERIOD)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_of_two_records_in_both_orders(order):
+    records = [{"bbm_min_ns": 2.5, "overdrive_min_vdd": 0.81, "charge_loss_pct": 4.0},
+               {"bbm_min_ns": 1.5, "overdrive_min_vdd": 0.86, "charge_loss_pct": 9.0}]
+    worst = clockpost.worst_figures([records[index] for index in order])
+    assert worst == {"bbm_min_ns": 1.5, "overdrive_min_vdd": 0.81, "charge_loss_pct": 9.0}
+
+
+def test_worst_of_records_refuses_unlike_records():
+    with pytest.raises(ClockError):
+        clockpost.worst_figures([{"bbm_min_ns": 1.0}, {"non_overlap_ns": 12.0}])
+    with pytest.raises(ClockError):
+        clockpost.worst_figures([])
+
+
 def test_garbled_raw_file_fails(tmp_path, monkeypatch):
-    (tmp_path / "clock.raw").write_text("Title: clock\nDate: today\nPlotname: Transient Analysis\n")
+    (tmp_path / "clock_high.raw").write_text("Title: clock\nDate: today\nPlotname: Transient Analysis\n")
     with pytest.raises(RawFileError):
-        clockpost.vectors(tmp_path / "clock.raw")
+        clockpost.vectors(tmp_path / "clock_high.raw")
     monkeypatch.setenv("SIGNOFF_VDD", "1.0")
     monkeypatch.setenv("SIGNOFF_CORNER", "typical")
     with pytest.raises(SystemExit, match="clockpost"):
