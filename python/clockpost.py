@@ -286,8 +286,10 @@ def post_clock(folder):
 # power-up
 
 BOOST_LINES = "boost"
+DOUBLER_NODES = ("boost", "cross")
 BOOSTED_LEVEL = 1.25
-BOOST_HIGH = 1.7
+# a boost line must lift the charging device's gate a threshold above VDD at slow_cold
+BOOST_HIGH = 1.5
 DEFINED_BAND = 0.1
 POINTS_PER_HALF = 16
 REFERENCE_CYCLES = 8
@@ -383,15 +385,22 @@ def defined_supply(time, wave, supply, cycles, boosted=False, points=POINTS_PER_
 
 
 def powerup_figures(waves, generator, cycles, ramp, level, vdd):
-    """Every figure of one power-up run, by name, and the node defined last."""
+    """Every figure of one power-up run, by name, and the node defined last of all nodes and of
+    the logic nodes, the doubler nodes left out."""
     time = pick(waves, "time")
     supply = pick(waves, "vdd")
     supplies = {}
     for node, probe in generator.items():
         supplies[node] = defined_supply(time, pick(waves, probe), supply, cycles, node.startswith(BOOST_LINES))
-    never = [node for node, value in supplies.items() if np.isnan(value)]
-    latest = never[0] if never else max(supplies, key=supplies.get)
-    figures = {"vdd_defined_v": supplies[latest]}
+    figures = {}
+    latest = {}
+    logic = {node: value for node, value in supplies.items() if not node.startswith(DOUBLER_NODES)}
+    for name, group in (("vdd_defined_v", supplies), ("vdd_defined_logic_v", logic)):
+        if not group:
+            raise ClockError("the clock generator has no node of that kind")
+        never = [node for node, value in group.items() if np.isnan(value)]
+        latest[name] = never[0] if never else max(group, key=group.get)
+        figures[name] = group[latest[name]]
 
     # settling after the ramp, sampled in the middle of each phase 1
     first = int(np.ceil(ramp / CLOCK_PERIOD))
@@ -460,10 +469,9 @@ def run_powerup(folder):
         figures, latest = powerup_figures(vectors(folder / "powerup.raw"), generator, cycles, ramp, level, vdd)
     except (ClockError, ValueError) as error:
         raise SystemExit(f"clockpost: {error}") from None
-    if np.isnan(figures["vdd_defined_v"]):
-        print(f"powerup: {latest} is never defined", flush=True)
-    else:
-        print(f"powerup: {latest} is defined last", flush=True)
+    for name, node in latest.items():
+        state = "never defined" if np.isnan(figures[name]) else "defined last"
+        print(f"powerup: {node} is {state} ({name})", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

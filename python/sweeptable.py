@@ -28,7 +28,8 @@ PAGES = {
             "of the specification and at its four crossings. A node of the clock generator counts as "
             "defined from the instant after which it sits, at 16 instants spread over every half-cycle, within "
             "10 % of VDD of a level that it takes at the same place in the cycle over the last 8 cycles (a "
-            "boost line must reach 1.7 VDD when high). The settling time runs from the end of the ramp, and the "
+            "boost line must reach 1.5 VDD when high). The logic rows leave out the doubler nodes (boost and "
+            "cross lines), which take their levels only at the first clock edges that pump them. The settling time runs from the end of the ramp, and the "
             "density is taken over the last 16 cycles."),
     },
     "seeds": {

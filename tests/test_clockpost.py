@@ -313,9 +313,9 @@ def test_generator_probes_of_the_project_circuit():
     assert "vdd" not in probes and "vss" not in probes
 
 
-def half_cycle_record(cycles, levels, supply):
+def half_cycle_record(cycles, levels, supply, per_cycle=40):
     """A node held at levels[k] (in units of VDD) through half-cycle k, on a given supply record."""
-    time = np.linspace(0, cycles * PERIOD, 40 * cycles + 1)
+    time = np.linspace(0, cycles * PERIOD, per_cycle * cycles + 1)
     index = np.minimum((time / (PERIOD / 2)).astype(int), 2 * cycles - 1)
     return time, np.asarray(levels)[index] * supply
 
@@ -334,7 +334,7 @@ def test_defined_supply_at_a_known_half_cycle(late):
     assert defined_supply(time, wave, supply, cycles, points=1) == pytest.approx(expected, abs=1e-3)
 
 
-@pytest.mark.parametrize("weak, expected", [(1.6, 6.5), (1.75, 0.5)])
+@pytest.mark.parametrize("weak, expected", [(1.4, 6.5), (1.55, 0.5)])
 def test_defined_supply_needs_boost_lines_high(weak, expected):
     cycles = 20
     time = np.linspace(0, cycles * PERIOD, 40 * cycles + 1)
@@ -383,13 +383,13 @@ def test_defined_supply_keeps_data_levels():
 
 def test_powerup_figures_of_a_known_record():
     cycles, ramp = 24, 5 * PERIOD
-    time = np.linspace(0, cycles * PERIOD, 40 * cycles + 1)
+    time = np.linspace(0, cycles * PERIOD, 400 * cycles + 1)
     supply = np.minimum(time / ramp, 1.0)
 
     # node low in phase 1, high in phase 2, wrong until half-cycle 4, whose first instant sits at 0.403 V
     levels = np.tile([0.0, 1.0], cycles)
     levels[:4] = 0.5
-    _, node = half_cycle_record(cycles, levels, supply)
+    _, node = half_cycle_record(cycles, levels, supply, per_cycle=400)
 
     # bias settles 3 cycles after the ramp, and the bits alternate
     current = np.where(time < ramp + 3 * PERIOD, 2e-6, 1e-6)
@@ -398,12 +398,22 @@ def test_powerup_figures_of_a_known_record():
              "xmod.v1p": np.full(time.size, 0.5), "xmod.v1n": np.full(time.size, 0.5),
              "xmod.v2p": np.full(time.size, 0.5), "xmod.v2n": np.full(time.size, 0.5), "xmod.d": bits}
     figures, latest = clockpost.powerup_figures(waves, {"a": "xmod.a"}, cycles, ramp, 0.25, 1.0)
-    assert latest == "a"
+    assert latest == {"vdd_defined_v": "a", "vdd_defined_logic_v": "a"}
     assert figures["vdd_defined_v"] == pytest.approx((4 + 0.5 / 16) * PERIOD / 2 / ramp, abs=2e-3)
     assert figures["bias_settled_us"] == pytest.approx(3.25 * PERIOD * 1e6, abs=1e-3)
     assert figures["settled_us"] == pytest.approx(3.25 * PERIOD * 1e6, abs=1e-3)
     assert figures["density"] == 0
     assert figures["density_difference"] == pytest.approx(0.25)
+
+    # a doubler node defined later counts for every node but not for the logic nodes
+    boost = np.tile([1.0, 1.9], cycles)
+    boost[:16] = 0.5
+    _, waves["xmod.boost1"] = half_cycle_record(cycles, boost, supply, per_cycle=400)
+    figures, latest = clockpost.powerup_figures(waves, {"a": "xmod.a", "boost1": "xmod.boost1"}, cycles, ramp,
+                                                0.25, 1.0)
+    assert latest == {"vdd_defined_v": "boost1", "vdd_defined_logic_v": "a"}
+    assert figures["vdd_defined_v"] == pytest.approx(1.0)
+    assert figures["vdd_defined_logic_v"] == pytest.approx((4 + 0.5 / 16) * PERIOD / 2 / ramp, abs=2e-3)
 
     # a missing vector fails
     del waves["xmod.v2n"]
@@ -415,6 +425,6 @@ def test_boost_line_that_stays_low_is_never_defined():
     cycles = 20
     time = np.linspace(0, cycles * PERIOD, 40 * cycles + 1)
     supply = np.ones(time.size)
-    _, wave = half_cycle_record(cycles, np.tile([1.0, 1.65], cycles), supply)
+    _, wave = half_cycle_record(cycles, np.tile([1.0, 1.45], cycles), supply)
     assert np.isnan(defined_supply(time, wave, supply, cycles, boosted=True))
     assert defined_supply(time, wave, supply, cycles, boosted=False) == pytest.approx(1.0)
