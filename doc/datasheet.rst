@@ -69,8 +69,50 @@ Operating conditions
      - 70 C
      - bcs
 
-The clock must start after the supply has settled. Every bench starts it one clock period after
-the start of a 10 us supply ramp, so that the comparator is in reset while the supply rises.
+The clock may run from the start of the supply ramp. ``make powerup`` runs the whole modulator
+with the clock running from t = 0 through ramps of 10 us and 1 ms (see ``doc/powerup.rst``). The
+benches of CI start the clock one clock period after the start of a 10 us supply ramp.
+
+Clock timing
+------------
+
+The clock generator makes two non-overlapping phases, a delayed copy of each for bottom-plate
+sampling, and one bootstrap doubler a phase. Each phase and its complement come from a pair of
+cross-coupled NOR line drivers, so every complement breaks before its phase makes. The clock bench
+measures every edge at VDD/2 in the whole modulator, with both inputs at 0.8 V and then both at
+0.3 V from 50 Ohm, over the last 8 of 17 cycles (``signoff sim ... clock`` on commit 05c579e,
+extracted first integrator and bootswitch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - goal
+     - typical
+     - slow_cold
+     - fast_hot
+   * - break-before-make, least of the four pairs
+     - >= 1 ns
+     - 2.32 ns
+     - 3.57 ns
+     - 1.74 ns
+   * - bottom-plate margin, gcm1 and gb1 against phase 1d
+     - >= 15 ns
+     - 42.0 ns
+     - 62.2 ns
+     - 33.0 ns
+   * - non-overlap, gate lines and bootstrapped gates included
+     - >= 10 ns
+     - 18.8 ns
+     - 23.3 ns
+     - 15.4 ns
+   * - gate overdrive at the end of the on-phase, least of every switch and gate line
+     - >= 0.75 VDD
+     - 0.82 VDD
+     - 0.79 VDD
+     - 0.80 VDD
+
+The goals are the project's own margins and are held by signoff at every corner in CI.
 
 Results
 -------
@@ -267,8 +309,8 @@ Blocks
      - 50
      - five gatedrives, one a level and phase, each line with a 45 fF wire estimate
    * - clockgen
-     - 68
-     - logic at L = 1 um, line drivers at L = 0.5 um, bottom-plate delay about 8 ns, non-overlap about 15 ns, one doubler a phase
+     - 102
+     - logic at L = 1 um, cross-coupled NOR line drivers at L = 0.5 um for each phase and its complement, phase 1d held 36 to 71 ns after phase 1, non-overlap 15 to 23 ns, one doubler a phase
    * - ota
      - 12
      - current-mirror OTA, 10/10 um NMOS pair, self-cascoded sinks on the cmfb gate; 3 uA (OTA1), 2 uA (OTA2)
@@ -283,7 +325,7 @@ Blocks
      - Cs2 = 0.4 pF, Cd2 = 0.2 pF, Ci2 = 0.8 pF a side
    * - bias
      - 11
-     - constant-gm core with 500 kOhm rppd and a start-up branch, 500 kOhm string for VCM and VCMO
+     - constant-gm core with 500 kOhm rppd and a start-up branch, 500 kOhm string for VCM and VCMO, 5 pF on each of VCM, VCMO and VBREF
    * - comparator
      - 19
      - StrongARM with an 8/0.5 um pair and a 1/2 um latch, output inverters
@@ -291,7 +333,7 @@ Blocks
      - 9
      - NAND latch with a gate capacitor that sets its power-up state
    * - modulator
-     - 304
+     - 338
      - the blocks above, 10 kOhm input resistors, 10 pF on each reference and on VDD
 
 Noise

@@ -50,6 +50,58 @@ Operating point of the bootstrap nodes
    fallback fails too at slow_cold. Every bench that holds a bootswitch ramps its supply from 0 V
    over 10 us and starts its transient from uncharged capacitors (``uic``).
 
+Bootstrapped switches drained at turn-on
+   Each complement was one inverter after its phase, and phase 1d rose over about 7 ns from its
+   cleared delay node, so at turn-on the on path (``xstart``, ``xpass``) and the off path
+   (``xreset``, ``xguard`` with ``xoff``) of every phase-1d bootswitch conducted together. At
+   fast_hot the floating capacitor of the first integrator's input switch fell from 1.10 V to
+   0.53 V within 5 ns, and the clock bench read 0.28 VDD of overdrive at the end of the phase
+   (0.40 at typical). Phase 1 and phase 2 had the opposite fault at turn-off, where the complement
+   rose 2 to 8 ns before its phase fell. Every phase and its complement are now a pair of
+   cross-coupled NOR line drivers (X = NOR(request_b, X_b), X_b = NOR(request, X)), so each line
+   waits for the other line itself and not for a delay estimate. The complement's driver is the
+   weaker one, which widens both gaps. The clock bench now reads at least 1.74 ns of
+   break-before-make at fast_hot (3.57 ns at slow_cold) and an overdrive of at least 0.79 VDD at
+   every corner (``signoff sim ... clock`` on commit 05c579e, extracted first integrator and
+   bootswitch).
+
+Bottom-plate margin of 2 to 3 ns
+   Phase 1d fell 8 ns after phase 1, but the shared gate lines gcm1 and gb1 fall several ns after
+   theirs, so the summing plate opened only 2 to 3 ns before the input switch at slow_cold. Phase
+   1d is now held by two delays after the request of phase 1 ends: a 600 fF capacitor charged
+   through 33 kOhm into a lightly loaded inverter, then 100 fF through 40 kOhm into the line
+   drivers. Each delay node is cleared by its own NMOS as the phase is requested, so phase 1d
+   still rises in the same burst of time steps as phase 1. The clock bench reads a margin of 33 ns
+   at fast_hot, 42 ns at typical and 62 ns at slow_cold (commit 05c579e). A single 36 ns ramp
+   into the line drivers let the time step grow to 7 ns and stopped the whole modulator at that
+   edge, and one 18 ns non-overlap ramp stopped it at 445 us, so each long delay ends in one
+   lightly loaded inverter.
+
+Power-up stall at fast_hot and 0.9 V
+   The whole modulator at fast_hot with VDD at 0.9 V and +0.4 of full scale stopped 6.36 us into
+   the 10 us supply ramp. With every node saved, phase 1 and phase 2 both sat at 0.55 V and both
+   complements at 0.19 V with VDD at 0.572 V. The complement of phase 1 drove the 20 kOhm delay
+   resistor into the NMOS that cleared the delay node, whose gate was phase 1, the inverse of that
+   complement, so below about 0.57 V the complement's PMOS could not hold its line against that
+   load and the two lines formed a latch. It flipped regeneratively and the time step fell to
+   2.5e-19 s. The same path explains why longer delays stopped supply ramps before. In the new
+   generator no device fights a resistor at any supply: each delay node is cleared by its own
+   NMOS and charged through its resistor from a logic node, and each delay capacitor returns to
+   the rail at which its node idles while CLK is low, so the node follows the supply ramp.
+
+Boost lines are undefined until their phase has been pumped once
+   A doubler's boost line is recharged to VDD and pumped only by clock edges. Before the first
+   edge of its phase the line and the cross node charge through each other's NMOS to about half
+   of VDD. On a 10 us supply ramp no falling CLK edge comes before VDD reaches 0.6 V, so the boost
+   lines take their levels only at the first edges after the ramp. The logic nodes of the
+   generator are at their levels by 0.25 to 0.53 V (``make powerup``).
+
+Cost of the break-before-make generator
+   The new generator has 102 MOS against 68, and each clock edge starts one more burst of time
+   steps than before (the inverter at the end of the long delay or of the first non-overlap ramp).
+   A 30-cycle start-up run at typical took 524 accepted and 188 rejected time points a cycle
+   against 449 and 153, and 108 CPU-s against 78 (both run side by side on one machine).
+
 OTA, CMFB and bias
 ------------------
 
@@ -68,6 +120,27 @@ AC operating point with vdd at 0 V
    The DC value of the supply ramp is 0 V, so the ``.ac`` step of the ota and cmfb benches ran with
    no supply. A series source now sets the supply to the value sampled in the transient before each
    ``.ac``.
+
+VBREF pulled down while the CMFB sampled it
+   VBREF comes from a replica of the OTA's sink with no decoupling, and the bottom-plate reset of
+   the gb2 gate driver pulled it down by 34 mV at slow_cold and 89 mV at fast_hot as the line
+   fell, while the CMFB's phase-2 switch still held Cs_cm on it. The sampled error moved OTA1's
+   output common mode by about 4 mV at slow_cold and 28 mV at fast_hot. VBREF now carries 5 pF,
+   like VCM and VCMO, and the dip is 1.1 to 7.6 mV. The fast_hot psrr samples 1 to 3 went from
+   60.4, 57.3 and 50.6 dB to 62.2, 57.0 and 60.1 dB with the old clock generator (schematic runs
+   with the extracted first integrator).
+
+Output common mode of OTA1 above VCMO
+   A switched-capacitor CMFB of this kind settles where the cmfb node differs from VBREF by the
+   same amount as the output common mode differs from VCMO. One replica, sized for the mean of
+   the two OTAs' sink currents (0.75 uA and 0.5 uA), makes VBREF for both, so OTA1's sinks need a
+   gate 5, 19 and 36 mV above VBREF at slow_cold, typical and fast_hot, and OTA2's 20, 12 and 3 mV
+   below it. The drift between corners comes from process and temperature. With the decoupling
+   above, the cmfb bench reads OTA1 4 to 34 mV above VCMO and OTA2 20 to 26 mV below it, and the
+   whole modulator 22 to 57 mV above for OTA1 (about 12 mV of that appears only with the extracted
+   first integrator and is not traced). The outputs stay inside their swing at every corner, and
+   the error is a common mode, so no row moves. A VBREF for each OTA would remove the tracking
+   part and needs a port of the bias cell. It is not built.
 
 Comparator and SR latch
 -----------------------
@@ -112,6 +185,15 @@ Start-up bench read no bias current
 Noise band cut at 446.7 Hz
    A 20-points-a-decade sweep from 0.1 Hz ends at 446.7 Hz, so the top of the band was left out.
    The sweep now starts at 500/10^3.7 Hz (0.0998 Hz) so that it ends at 500 Hz.
+
+Turn-on charge sharing read as a charge loss
+   The clock bench prints how much of the floating capacitor's voltage is gone 20 ns after
+   turn-on, and reads 19 to 21 % with break-before-make complements. The same figure with gaps of
+   1, 3 and 10 ns in a single-switch deck showed that under 0.3 % of it leaves through the off
+   path: the rest is the charge shared with the gate node (about 33 fF against 150 fF in a
+   bootswitch, about 105 fF of line against 510 fF in a gate driver). That charge drives the gate
+   and is not lost, so the bench holds the overdrive at the end of the phase to its goal and only
+   prints ``charge_loss_pct``.
 
 Whole modulator
 ---------------
@@ -231,7 +313,8 @@ Supply ramps that stopped with a longer delay
    and 600 fF with 20 kOhm stopped 1 to 3 psrr decks in 30. The CI run of commit d886bd9, with
    60 kOhm, lost density at fast_hot +0.4, device_stress at fast_hot and the model run of the OTA
    tail fault at fast_hot this way. The delay stays at 20 kOhm and 200 fF; a longer bottom-plate
-   margin needs a clock generator that comes up cleanly with it, which is not built.
+   margin needs a clock generator that comes up cleanly with it. That generator is described
+   under Clock generator above.
 
 Open-integrator start that differed between the two psrr runs
    One typical sample gave 21.4 dB: its first integration with the ripple on the supply ramp
@@ -268,3 +351,27 @@ Exactly balanced first decision
    1 % wider than its partner, which resolves a balanced start in a few ns and adds under 0.1 mV
    of offset. The typical sine run then gives 0.0019 of full scale and the power run 6.71 uW
    (``signoff sim``, extracted first integrator and bootswitch).
+
+Full-scale input drives the second integrator into its rails
+   The first clock bench drove the inputs at 0.8 V and 0.3 V, which is +1 of full scale. The
+   second-order loop does not hold that input: the bitstream stayed at 1 and v2 ramped by about
+   30 mV a cycle to 0.85 V and 0.14 V at fast_hot, where the run stopped at the 13th rising clock
+   edge. The clock bench now drives both inputs to 0.8 V and then both to 0.3 V, so every input
+   switch sees both ends of the range while the loop stays in its stable range.
+
+Clock bench stopped at one clock edge
+   With both inputs at 0.3 V from 50 Ohm and the clock started two periods after the ramp, the
+   clock bench stopped at 218.75 us on a rising clock edge at typical, with nothing moving fast
+   in the points before it. The same deck finished with the clock started one period after the
+   ramp (as in every other bench), with 10 kOhm sources, or with a print step of 0.1 us, so it is
+   a Newton iterate of the kit's PSP that runs away from one particular state, not a circuit fault.
+   The clock bench starts its clock one period after the ramp. The cause inside the circuit was
+   not found.
+
+Faster gate-line fall not adopted
+   The shared gate lines fall only after their complement rises, and then ``xoff`` (0.15/0.13 um)
+   slews the line and its gates at about 0.29 V/ns, 3 to 5 ns in all. A wider ``xoff`` (1 um) and
+   ``xreset`` (0.6 um) halved that, with 31 mV of droop over a phase at fast_hot and 1.186 V of
+   stress, but 40 us ramp decks of the whole modulator stopped on 1 of 16 cases with it against
+   none without, and the new clock generator already leaves 33 ns of bottom-plate margin. The
+   driver is unchanged.

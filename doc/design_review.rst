@@ -2,10 +2,13 @@ Design review
 =============
 
 The architecture of dumsd2 was reviewed before any circuit was drawn, by working concrete cases
-through it at the worst corner. The table keeps each case that held, its severity, the fix and the test or
-run that covers it. A second set of cases (R1 to R3) came from a later reading of the architecture
-and the requirements, and a third (DR11 to DR14) from the review of the first whole-modulator
-runs. Each figure says whether it comes from the schematic or from the extracted layouts.
+through it at the worst corner. The table keeps each case that held, its severity, the fix and the
+test or run that covers it. A second set of cases (R1 to R3) came from a later reading of the
+architecture and the requirements, a third (DR11 to DR14) from the review of the first
+whole-modulator runs, and a fourth (DR15, DR17, DR18, DR20 and DR22) from the review of the built
+specification. DR16, DR19 and DR21 concern the input common mode, the chopper and the third-order
+loop, and come with those parts. Each figure says whether it comes from the schematic or from the
+extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +142,55 @@ runs. Each figure says whether it comes from the schematic or from the extracted
        others carry per-node estimates, and the open integrators of the loop bench carry the
        wiring that the first integrator's extraction gives.
      - ota and cmfb benches at every corner, with no blanket option
+   * - DR15
+     - high
+     - Bootstrap turn-on overlap. Each complement was one inverter after its phase, so the on path
+       and the off path of every phase-1d bootswitch conducted together at turn-on: at fast_hot
+       with +0.9 of full scale from 50 Ohm the first integrator's input switch kept 0.45 V of
+       overdrive out of 1.1 V, and the overdrive moved with the input.
+     - Every phase and its complement are a pair of cross-coupled NOR line drivers, so the
+       complement falls before its phase rises and rises after it falls, whatever the loads.
+       Break-before-make is at least 1.74 ns and the overdrive at least 0.79 VDD at every corner
+       (clock bench on commit 05c579e, extracted first integrator and bootswitch).
+     - clock bench at every corner, goals on ``break_before_make`` (1 ns) and
+       ``switch_overdrive`` (0.75 VDD) in ``signoff/dumsd2.toml``
+   * - DR17
+     - high
+     - Power-up. The whole modulator at fast_hot and 0.9 V with +0.4 of full scale stopped 6.4 us
+       into the 10 us supply ramp, because the complement of phase 1 drove a delay resistor into
+       a clear device gated by its own inverse and the pair latched near 0.57 V.
+     - No device of the new clock generator fights a resistor at any supply, and each delay
+       capacitor returns to the rail at which its node idles, so every delay node follows the
+       ramp.
+     - ``make powerup``: 10 us and 1 ms ramps with the clock running from the start, at the three
+       corners and four crossings, DC inputs of -0.8, 0 and +0.8 of full scale (``doc/powerup.rst``)
+   * - DR18
+     - medium
+     - Bottom-plate margin. The shared gate lines fell several ns after their phase and phase 1d
+       8 ns after it, so the summing plate opened only 2 to 3 ns before the input switch at
+       slow_cold, and psrr was met by 0.6 dB.
+     - Phase 1d is held by two delays after phase 1 is released. The margin is 33 ns at fast_hot,
+       42 ns at typical and 62 ns at slow_cold (clock bench on commit 05c579e). VBREF is decoupled
+       by 5 pF, which removed a sampled error of the CMFB (design notes).
+     - clock bench goal ``bottom_plate`` (15 ns); psrr goal of 56 dB on every CI sample;
+       ``make seeds`` with 16 further seeds at slow_cold and fast_hot (``doc/seeds.rst``)
+   * - DR20
+     - high
+     - CI ledger. At the plan's per-run budgets psrr, density, sine and the short benches add to
+       more than the 240 CPU-minutes of CI before any mode, and every added row at every corner
+       multiplies that.
+     - The measured cost of every transient of the CI run is kept below, with the ledger of the
+       plan, from ``python/costtable.py`` over the CI run's output folder. The sweeps outside CI
+       (power-up, seeds, crossings, DC sweep) are make targets.
+     - the ledger below, renewed from each CI run
+   * - DR22
+     - medium
+     - The 30-cycle start-up bench ends at 469 us, when a 1 ms ramp has brought VDD only to
+       0.42 V, so neither the 0.6 V rule for the clock generator nor the common-mode settling
+       after a slow ramp is seen.
+     - ``make powerup`` runs a 1 ms ramp followed by 80 cycles at zero input at every corner and
+       crossing, and prints the VDD at which each node of the generator is first defined.
+     - ``make powerup`` (``doc/powerup.rst``)
 
 Cost of the whole-modulator run
 -------------------------------

@@ -3,7 +3,7 @@
 dumsd2 is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator
 on IHP SG13G2 for the ECG and EEG channel of a wearable SoC. It runs from the SoC core supply of
 0.9 to 1.1 V at 0 to 70 C, samples at 64 kHz with an oversampling ratio of 64 (500 Hz band), and
-is built from 304 sg13_lv MOS, cap_cmim and rppd only. Because a transmission gate cannot pass a
+is built from 338 sg13_lv MOS, cap_cmim and rppd only. Because a transmission gate cannot pass a
 mid-rail signal at one volt, every mid-rail switch is a bootstrapped switch (Abo and Gray), fed
 by one clock doubler per phase, and every switch at a fixed level is driven by one of five shared
 bootstrapped gate lines. A real-number SystemVerilog model of the loop and a 64x sinc3 decimator
@@ -77,14 +77,19 @@ Run the tests (pytest, then `signoff run` whole on each configuration in `signof
 
     make test
 
-Longer runs that CI does not make have their own targets: `make dcsweep` (the whole modulator for
-DC inputs from -0.8 to +0.8 of full scale and an overload, results in `doc/dcsweep.csv`),
-`make crossings` (each block's shortest bench where the specification's ranges cross, results in
-`doc/crossings.rst`), `make flow` and `make rtl-check` (the decimator alone), `make plots` and
-`make layout-plots` (the pictures of `doc/`). Both tables were made before the CMFB's output
-switches moved to phase 1d: the DC sweep at commit 65474c8, and the crossings of the ota, cmfb,
-comparator, start-up and power benches before the bootswitch's start device was widened (ron, ota
-and cmfb were run again after that). Neither has been run on the present circuit.
+Longer runs that CI does not make have their own targets. Each is a configuration under `sweeps/`
+that `signoff run` judges, and `python/sweeptable.py` turns its `spec/table.md` into a page of
+`doc/` that names the commit of the run, misses included:
+
+| target | what runs | page |
+|---|---|---|
+| `make powerup` | the whole modulator through 10 us and 1 ms supply ramps with the clock running from the start, at the three corners and four crossings | `doc/powerup.rst` |
+| `make seeds` | psrr on 16 further mismatch seeds at slow_cold and fast_hot | `doc/seeds.rst` |
+| `make crossings` | each block's shortest bench and the whole-modulator sine bench at the four crossings of the specification's ranges | `doc/crossings.rst` |
+| `make dcsweep` | the whole modulator at DC inputs from -0.8 to +0.8 of full scale and after an overload | `doc/dcsweep.rst`, `doc/dcsweep.csv` |
+
+`make flow` and `make rtl-check` run the decimator alone, and `make plots` and `make layout-plots`
+draw the pictures of `doc/`.
 
 Raw files are read with spicelib's RawRead, which reads ngspice's binary and ascii files correctly;
 `python/rawfile.py` adds the checks that RawRead leaves out (a header with no data, a variable count
@@ -105,5 +110,5 @@ replaced.
 | python/ | measurement code and the command benches |
 | tests/ | pytest tests, tests/cases (inputs written here), tests/faults (planted faults) |
 | signoff/ | the configurations, the locked limits and the list of open items |
-| sweeps/ | configurations read only by `make dcsweep` and `make crossings` |
+| sweeps/ | the configurations of the sweeps outside CI and their shared parts |
 | doc/ | datasheet, model, design review, design notes, crossings, plots |
