@@ -285,9 +285,7 @@ def post_clock(folder):
 
 # power-up
 
-BOOST_LINES = "boost"
 DOUBLER_NODES = ("boost", "cross")
-BOOSTED_LEVEL = 1.25
 # a boost line must lift the charging device's gate a threshold above VDD at slow_cold
 BOOST_HIGH = 1.5
 DEFINED_BAND = 0.1
@@ -299,20 +297,29 @@ BIAS_CURRENT = "@n.xmod.xbias.xo1.nsg13_lv_pmos[ids]"
 
 
 def subcircuit_nodes(text, name):
-    """Ports and inner nodes of one subcircuit of a SPICE text, ground and supplies left out."""
+    """Ports and inner nodes of one subcircuit of a SPICE text, ground and supplies left out.
+
+    A node that only joins the channels of MOS devices (the middle of a series stack) floats
+    while its stack is off, so it is left out.
+    """
     text = re.sub(r"\n\+", " ", text)
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text)
     if match is None:
         raise ClockError(f"no subcircuit {name}")
     ports = match[1].lower().split()
-    nodes = list(ports)
+    nodes, kept = list(ports), set(ports)
     for line in match[2].lower().split("\n"):
         words = re.sub(r"\s\$.*", "", line).split()
         if not words or not words[0].startswith("x"):
             continue
         named = [word for word in words[1:] if "=" not in word]
-        nodes += named[:-1]
-    found = [node for node in dict.fromkeys(nodes) if node not in ("0", "vss", "vdd", "gnd")]
+        terminals, model = named[:-1], named[-1]
+        nodes += terminals
+        if "mos" in model:
+            kept.add(terminals[1])
+        elif model != "cparasitic":
+            kept.update(terminals)
+    found = [node for node in dict.fromkeys(nodes) if node in kept and node not in ("0", "vss", "vdd", "gnd")]
     if not found:
         raise ClockError(f"subcircuit {name} has no nodes")
     return ports, found
@@ -343,28 +350,23 @@ def generator_probes(generator_text, modulator_text, bench_nets):
     return {node: probe for node, probe in probes.items() if probe not in ("0", "vdd", "gnd")}
 
 
-def defined(levels, reference, boosted=False, band=DEFINED_BAND):
-    """Whether each level (in units of VDD) lies within band of a level of the reference, or at
-    BOOST_HIGH and above where the reference is a boosted high."""
+def defined(levels, boosted=False, band=DEFINED_BAND):
+    """Whether each level (in units of VDD) lies within band of a rail, or for a boost line at
+    BOOST_HIGH and above."""
     levels = np.asarray(levels, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    if levels.ndim != 1 or levels.size == 0 or reference.size == 0:
-        raise ClockError("levels and reference must be non-empty")
-    near = np.zeros(levels.shape, dtype=bool)
-    for value in reference[np.isfinite(reference)]:
-        if boosted and value >= BOOSTED_LEVEL:
-            near |= levels >= BOOST_HIGH
-        else:
-            near |= np.abs(levels - value) <= band
+    if levels.ndim != 1 or levels.size == 0:
+        raise ClockError("levels must be a non-empty record")
+    near = (np.abs(levels) <= band) | (np.abs(levels - 1) <= band)
+    if boosted:
+        near |= levels >= BOOST_HIGH
     return near & np.isfinite(levels)
 
 
 def defined_supply(time, wave, supply, cycles, boosted=False, points=POINTS_PER_HALF):
-    """Supply at the first instant from which a node sits, at every later instant, at a level that
-    it takes at the same place in the clock cycle over the last cycles, or nan for a boost line
-    that stays under BOOST_HIGH and so is never defined. The instants are spread over each
-    half-cycle (clock high in the first half from t = 0), so the figure resolves the supply within
-    a half-cycle of a fast ramp."""
+    """Supply at the first instant from which a node sits at a logic level at every later
+    instant, or nan for a node that is still between levels in the last cycles. The instants are
+    spread over each half-cycle, so the figure resolves the supply within a half-cycle of a fast
+    ramp."""
     if int(points) != points or points < 1:
         raise ClockError(f"points a half-cycle must be a whole number from 1, not {points}")
     points = int(points)
@@ -374,12 +376,9 @@ def defined_supply(time, wave, supply, cycles, boosted=False, points=POINTS_PER_
     levels = np.full(instants.shape, np.nan)
     powered = rails > 1e-3
     levels[powered] = values[powered] / rails[powered]
-    near = np.zeros(instants.shape, dtype=bool)
-    step = 2 * points
-    for place in range(step):
-        near[place::step] = defined(levels[place::step], levels[place::step][-REFERENCE_CYCLES:], boosted)
+    near = defined(levels, boosted)
     failed = np.nonzero(~near)[0]
-    if failed.size and failed[-1] >= near.size - REFERENCE_CYCLES * step:
+    if failed.size and failed[-1] >= near.size - REFERENCE_CYCLES * 2 * points:
         return float("nan")
     return float(rails[failed[-1] + 1 if failed.size else 0])
 
@@ -391,7 +390,7 @@ def powerup_figures(waves, generator, cycles, ramp, level, vdd):
     supply = pick(waves, "vdd")
     supplies = {}
     for node, probe in generator.items():
-        supplies[node] = defined_supply(time, pick(waves, probe), supply, cycles, node.startswith(BOOST_LINES))
+        supplies[node] = defined_supply(time, pick(waves, probe), supply, cycles, node.startswith(DOUBLER_NODES))
     figures = {}
     latest = {}
     logic = {node: value for node, value in supplies.items() if not node.startswith(DOUBLER_NODES)}

@@ -26,10 +26,11 @@ PAGES = {
             "edges. Each case is one run: a 10 us ramp followed by 30 cycles at DC inputs of -0.8, 0 and "
             "+0.8 of full scale, and a 1 ms ramp followed by 80 cycles at zero input, at the three corners "
             "of the specification and at its four crossings. A node of the clock generator counts as "
-            "defined from the instant after which it sits, at 16 instants spread over every half-cycle, within "
-            "10 % of VDD of a level that it takes at the same place in the cycle over the last 8 cycles (a "
-            "boost line must reach 1.5 VDD when high). The logic rows leave out the doubler nodes (boost and "
-            "cross lines), which take their levels only at the first clock edges that pump them. The settling time runs from the end of the ramp, and the "
+            "defined from the instant after which it sits within 10 % of VDD of a rail at 16 instants "
+            "spread over every later half-cycle (a boost or cross line of a doubler may also sit at "
+            "1.5 VDD or above). The middle nodes of series stacks float while their stack is off and are "
+            "left out. The logic rows also leave out the doubler nodes, which take their levels only at "
+            "the first clock edges that pump them. The settling time runs from the end of the ramp, and the "
             "density is taken over the last 16 cycles."),
     },
     "seeds": {

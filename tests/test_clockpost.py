@@ -274,6 +274,8 @@ xb ph1 mid
 + vss vss sg13_lv_nmos w=1u l=1u
 xc boost1 mid cap_cmim w=1u l=1u
 xd mid vss cparasitic c=1f
+xe ph1 clk stack vss sg13_lv_nmos w=1u l=1u $ series pair
+xf stack mid vss vss sg13_lv_nmos w=1u l=1u $ series pair
 .ends clockgen
 """
 MODULATOR = """* test top
@@ -378,7 +380,7 @@ def test_defined_supply_keeps_data_levels():
     levels = np.zeros(2 * cycles)
     levels[1::4] = 1.0
     _, wave = half_cycle_record(cycles, levels, supply)
-    assert defined_supply(time, wave, supply, cycles) == pytest.approx(1.0)
+    assert defined_supply(time, wave, supply, cycles, points=1) == pytest.approx(1.0)
 
 
 def test_powerup_figures_of_a_known_record():
@@ -425,6 +427,16 @@ def test_boost_line_that_stays_low_is_never_defined():
     cycles = 20
     time = np.linspace(0, cycles * PERIOD, 40 * cycles + 1)
     supply = np.ones(time.size)
-    _, wave = half_cycle_record(cycles, np.tile([1.0, 1.45], cycles), supply)
-    assert np.isnan(defined_supply(time, wave, supply, cycles, boosted=True))
-    assert defined_supply(time, wave, supply, cycles, boosted=False) == pytest.approx(1.0)
+    _, weak = half_cycle_record(cycles, np.tile([1.0, 1.45], cycles), supply)
+    assert np.isnan(defined_supply(time, weak, supply, cycles, boosted=True, points=1))
+    _, pumped = half_cycle_record(cycles, np.tile([1.0, 1.9], cycles), supply)
+    assert defined_supply(time, pumped, supply, cycles, boosted=True, points=1) == pytest.approx(1.0)
+    assert np.isnan(defined_supply(time, pumped, supply, cycles, boosted=False, points=1))
+
+
+def test_node_between_rails_is_never_defined():
+    cycles = 20
+    time = np.linspace(0, cycles * PERIOD, 40 * cycles + 1)
+    supply = np.ones(time.size)
+    _, wave = half_cycle_record(cycles, np.tile([0.0, 0.5], cycles), supply)
+    assert np.isnan(defined_supply(time, wave, supply, cycles, points=1))
