@@ -300,7 +300,7 @@ Blocks
      - MOS
      - design values
    * - bootswitch (drawn)
-     - 11
+     - 13
      - 0.8/0.13 um NMOS switch, 150 fF floating capacitor, minimum-length pull-down; 668 um2
    * - gatedrive
      - 10
@@ -333,7 +333,7 @@ Blocks
      - 9
      - NAND latch with a gate capacitor that sets its power-up state
    * - modulator
-     - 338
+     - 354
      - the blocks above, 10 kOhm input resistors, 10 pF on each reference and on VDD
 
 Noise

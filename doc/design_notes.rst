@@ -77,6 +77,18 @@ Bottom-plate margin of 2 to 3 ns
    edge, and one 18 ns non-overlap ramp stopped it at 445 us, so each long delay ends in one
    lightly loaded inverter.
 
+Bootswitch start with a floating bottom plate
+   With break-before-make complements the reset device of the bootstrapped switch was already off
+   when the start device turned on, so the pass device's gate fell only by charge sharing with the
+   floating bottom plate. At slow_cold the switch then turned on slowly and regeneratively, and the
+   whole-modulator sine run stopped 90 ns after the 84th rising clock edge with the pass gates of the
+   first integrator's switches half way down (``signoff sim ... sine --corner slow_cold`` on commit
+   96d60cc); a power-up run at slow_cold stopped the same way. The reset device now takes a local
+   inverse of the phase (two MOS in the cell, drawn), so it holds the plate for one inverter delay
+   while the start device pulls the pass gate down. The gate's pull-down path keeps the
+   break-before-make complement, so the floating capacitor is not drained. The bootswitch and
+   integrator1 layouts were redrawn, and both are DRC and LVS clean.
+
 Power-up stall at fast_hot and 0.9 V
    The whole modulator at fast_hot with VDD at 0.9 V and +0.4 of full scale stopped 6.36 us into
    the 10 us supply ramp. With every node saved, phase 1 and phase 2 both sat at 0.55 V and both
