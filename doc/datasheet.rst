@@ -69,9 +69,9 @@ Operating conditions
      - 70 C
      - bcs
 
-The clock may run from the start of the supply ramp. ``make powerup`` runs the whole modulator
-with the clock running from t = 0 through ramps of 10 us and 1 ms (see ``doc/powerup.rst``). The
-benches of CI start the clock one clock period after the start of a 10 us supply ramp.
+The clock must start after the supply has settled. Every bench starts it one clock period after
+the start of a 10 us supply ramp. ``make powerup`` (clock from the start of 10 us and 1 ms ramps) has
+not been run whole on the present circuit.
 
 Clock timing
 ------------
@@ -112,7 +112,10 @@ extracted first integrator and bootswitch).
      - 0.79 VDD
      - 0.80 VDD
 
-The goals are the project's own margins and are held by signoff at every corner in CI.
+These figures belong to the break-before-make generator of commit 950c26e, which was withdrawn
+because whole-modulator transients stopped with it (design notes). The product keeps the earlier
+generator, whose complements are one inverter after their phases, and the goals stand in
+``signoff/pending``.
 
 Results
 -------
@@ -300,7 +303,7 @@ Blocks
      - MOS
      - design values
    * - bootswitch (drawn)
-     - 13
+     - 11
      - 0.8/0.13 um NMOS switch, 150 fF floating capacitor, minimum-length pull-down; 668 um2
    * - gatedrive
      - 10
@@ -309,8 +312,8 @@ Blocks
      - 50
      - five gatedrives, one a level and phase, each line with a 45 fF wire estimate
    * - clockgen
-     - 102
-     - logic at L = 1 um, cross-coupled NOR line drivers at L = 0.5 um for each phase and its complement, phase 1d held 36 to 71 ns after phase 1, non-overlap 15 to 23 ns, one doubler a phase
+     - 68
+     - logic at L = 1 um, line drivers at L = 0.5 um, bottom-plate delay about 8 ns, non-overlap about 15 ns, one doubler a phase
    * - ota
      - 12
      - current-mirror OTA, 10/10 um NMOS pair, self-cascoded sinks on the cmfb gate; 3 uA (OTA1), 2 uA (OTA2)
@@ -333,7 +336,7 @@ Blocks
      - 9
      - NAND latch with a gate capacitor that sets its power-up state
    * - modulator
-     - 354
+     - 304
      - the blocks above, 10 kOhm input resistors, 10 pF on each reference and on VDD
 
 Noise

@@ -89,6 +89,14 @@ Bootswitch start with a floating bottom plate
    break-before-make complement, so the floating capacitor is not drained. The bootswitch and
    integrator1 layouts were redrawn, and both are DRC and LVS clean.
 
+Break-before-make generator withdrawn
+   The break-before-make generator and the bootswitch reset above met every clock goal, but in the
+   CI run of commit 950c26e (fresh clone) the whole-modulator sine run at fast_hot stopped 40 ns
+   after the 174th rising clock edge and 6 of the 24 psrr runs stopped with "Timestep too small".
+   The generator and bootswitch of commit 087d813 are back in the product, with the 5 pF on VBREF
+   kept, and the clock goals stand in signoff/pending. The new generator is in the history at
+   commit 950c26e; its stalls were not traced.
+
 Power-up stall at fast_hot and 0.9 V
    The whole modulator at fast_hot with VDD at 0.9 V and +0.4 of full scale stopped 6.36 us into
    the 10 us supply ramp. With every node saved, phase 1 and phase 2 both sat at 0.55 V and both

@@ -12,8 +12,7 @@ DEVICES = [
     ("xguard", "nmos", "0.6u", "0.13u", "mid", "gate", "vdd"),
     ("xmain", "nmos", "0.8u", "0.13u", "out", "in", "gate"),
     ("xtrack", "nmos", "0.4u", "0.13u", "in", "bot", "gate"),
-    ("xreset", "nmos", "0.3u", "0.13u", "bot", "vss", "rst"),
-    ("xrstn", "nmos", "0.15u", "0.13u", "vss", "rst", "clk"),
+    ("xreset", "nmos", "0.3u", "0.13u", "bot", "vss", "clk_b"),
     ("xstart", "nmos", "0.6u", "0.13u", "bot", "pg", "clk"),
     ("xfollow", "nmos", "0.3u", "0.13u", "pg", "bot", "gate"),
     ("xcharge", "nmos", "0.3u", "0.13u", "vdd", "top", "boost"),
@@ -24,11 +23,10 @@ LIFTED_WELL = [
 ]
 SUPPLY_WELL = [
     ("xlift", "pmos", "0.3u", "0.13u", "pg", "vdd", "clk"),
-    ("xrstp", "pmos", "0.3u", "0.13u", "vdd", "rst", "clk"),
 ]
-UPPER = ["vss", "mid", "out", "vdd", "in", "bot", "rst", "pg", "top", "gate"]
-LOWER = ["clk_b", "rst", "pg", "vdd", "boost", "clk", "gate"]
-SPINES = ["rst", "pg", "vdd", "gate"]
+UPPER = ["vss", "mid", "out", "vdd", "in", "bot", "pg", "top", "gate"]
+LOWER = ["clk_b", "pg", "vdd", "boost", "clk", "gate"]
+SPINES = ["pg", "vdd", "gate"]
 PORTS = {"in": UPPER, "out": UPPER, "vdd": UPPER, "vss": UPPER, "clk": LOWER, "clk_b": LOWER, "boost": LOWER}
 
 GAP = 0.7

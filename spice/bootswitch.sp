@@ -3,13 +3,7 @@
 xmain in gate out vss sg13_lv_nmos w=0.8u l=0.13u $ W/L 6.2 for Ron under 5 kOhm at 0.8 V, slow and cold
 xtrack in gate bot vss sg13_lv_nmos w=0.4u l=0.13u $ lifts the bottom plate to the input, charges only the plate parasitics
 xcharge vdd boost top vss sg13_lv_nmos w=0.3u l=0.13u $ recharges the capacitor to vdd early in the off phase, minimum length leaks least
-xreset bot rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ returns the bottom plate to vss in the off phase
-* reset from a local inverse of clk
-* The reset overlaps the start device by one inverter delay, so the pass gate is pulled down against a
-* held plate. Reset by the break-before-make complement, the plate floated at turn-on, the switch started
-* by charge sharing at slow_cold and the whole-modulator transient stopped there.
-xrstn rst clk vss vss sg13_lv_nmos w=0.15u l=0.13u $ local inverter, its delay of about 1 ns is the overlap with xstart
-xrstp rst clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ local inverter
+xreset bot clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ returns the bottom plate to vss in the off phase
 xpass top pg gate top sg13_lv_pmos w=0.6u l=0.13u $ connects the lifted plate to the gate in a few ns
 xhold top gate pg top sg13_lv_pmos w=0.15u l=1u $ keeps the pass device off, long for low leakage
 xstart pg clk bot vss sg13_lv_nmos w=0.6u l=0.13u $ starts the pass device; at 0.3 um it lost to xhold at slow_cold and the switch stayed off

@@ -5,113 +5,58 @@
 xinp1 clk_n clk vdd vdd sg13_lv_pmos w=0.6u l=1u $ long channel, so every logic node of the generator moves in about 1 ns
 xinn1 clk_n clk vss vss sg13_lv_nmos w=0.3u l=1u $ long channel, as xinp1
 
-* request phase 1 while clk is high and phase 2d has ended
-xq1pa req1_b clk vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit, takes the clock pin directly
-xq1pb req1_b done2 vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xq1na req1_b clk q1x vss sg13_lv_nmos w=0.6u l=1u $ series pair, twice the logic unit
-xq1nb q1x done2 vss vss sg13_lv_nmos w=0.6u l=1u $ series pair
-xq1ip req1 req1_b vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xq1in req1 req1_b vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
+* phase 1 = nor(clk_n, late2)
+xn1pa n1x clk_n vdd vdd sg13_lv_pmos w=1.2u l=1u $ series pair, twice the logic unit
+xn1pb n1 late2 n1x vdd sg13_lv_pmos w=1.2u l=1u $ series pair
+xn1na n1 clk_n vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
+xn1nb n1 late2 vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
+xph1bp ph1_b n1 vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver, edges of about 2 ns into the line and the delay
+xph1bn ph1_b n1 vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
+xph1p ph1 ph1_b vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver
+xph1n ph1 ph1_b vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
 
-* drive phase 1 and its complement, break before make
-* Each line driver waits for the other line itself, so the complement is low before the phase
-* rises and rises only after the phase has fallen, whatever the load on either line.
-xp1pa p1x req1_b vdd vdd sg13_lv_pmos w=2u l=0.5u $ series pair of the line driver, edges of about 2 ns into the line
-xp1pb ph1 ph1_b p1x vdd sg13_lv_pmos w=2u l=0.5u $ series pair
-xp1na ph1 req1_b vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-xp1nb ph1 ph1_b vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-xb1pa b1x req1 vdd vdd sg13_lv_pmos w=1u l=0.5u $ series pair at half width, so the complement rises at least 2 ns after the phase falls at fast_hot
-xb1pb ph1_b ph1 b1x vdd sg13_lv_pmos w=1u l=0.5u $ series pair
-xb1na ph1_b req1 vss vss sg13_lv_nmos w=0.3u l=0.5u $ narrow, so the complement falls over a few ns and the phase waits for it
-xb1nb ph1_b ph1 vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
+* phase 1d rises with phase 1 and falls one delay after it
+* The pull-down clears the delay node as phase 1 rises, so both phases switch in one burst of
+* time steps and only the falling edge waits.
+xr1d ph1_b r1d vss rppd w=1u l=75u $ 20 kOhm, with the line driver and 200 fF about 8 ns to mid-supply; 30 and 60 kOhm, and 600 fF, stopped supply ramps
+xc1d r1d vss cap_cmim w=11.5u l=11.5u $ 200 fF delay capacitor
+xf1d r1d ph1 vss vss sg13_lv_nmos w=0.5u l=0.5u $ clears the delay node as phase 1 rises
+xd1p ph1d r1d vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver
+xd1n ph1d r1d vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
+xd1bp ph1d_b ph1d vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver, also drives the next delay
+xd1bn ph1d_b ph1d vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
 
-* hold phase 1d for two delays after the request ends
-* Each delay node is cleared by its own NMOS and charged through its resistor, so no device
-* fights a resistor at any supply. A delay capacitor returns to vdd where its node idles high
-* while clk is low, so the node follows the supply ramp and holds its idle level before the logic
-* comes up. Every long delay ends in one lightly loaded inverter and a short one drives the next
-* stage, because a 36 ns ramp straight into the line drivers let the time step grow to 7 ns and
-* the whole modulator stopped at that edge.
-xw1p w1x req1 vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit, charges the long delay through xr1w
-xr1w w1x r1w vss rppd w=1u l=127u $ 33 kOhm, with 600 fF most of the bottom-plate delay, so ph1d falls at least 30 ns after the ph1 gate lines
-xw1n r1w req1 vss vss sg13_lv_nmos w=2u l=0.5u $ clears 600 fF in about 2 ns, so phase 1d rises in the same burst of time steps as phase 1
-xc1w r1w vdd cap_cmim w=20u l=20u $ 600 fF long delay
-xw1ip wait1 r1w vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xw1in wait1 r1w vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
-xh1p h1x wait1 vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit, charges the short delay through xr1d
-xr1d h1x r1d vss rppd w=1u l=150u $ 40 kOhm, with 100 fF a ramp of about 5 ns into the line drivers
-xh1n r1d wait1 vss vss sg13_lv_nmos w=1u l=0.5u $ clears 100 fF in about 1 ns, so ph1d rises fast; with a slow rise the 1d switches stayed off at ss and 0.9 V
-xc1d r1d vdd cap_cmim w=8.2u l=8.2u $ 100 fF short delay
-xh1ip hold1 r1d vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xh1in hold1 r1d vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
+* hold phase 2 off until phase 1d has ended
+xr1l ph1d_b r1l vss rppd w=1u l=150u $ 40 kOhm, the non-overlap gap
+xc1l r1l vss cap_cmim w=16u l=16u $ 384 fF, the non-overlap gap, about 15 ns
+xl1p late1 r1l vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
+xl1n late1 r1l vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
 
-* drive phase 1d and its complement, break before make
-xp1dpa p1dx r1d vdd vdd sg13_lv_pmos w=4u l=0.5u $ series pair of the line driver, doubled so the 1d switches turn on fast and keep their overdrive at ss and bcs
-xp1dpb ph1d ph1d_b p1dx vdd sg13_lv_pmos w=4u l=0.5u $ series pair
-xp1dna ph1d r1d vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-xp1dnb ph1d ph1d_b vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-xb1dpa b1dx hold1 vdd vdd sg13_lv_pmos w=2u l=0.5u $ series pair of the line driver
-xb1dpb ph1d_b ph1d b1dx vdd sg13_lv_pmos w=2u l=0.5u $ series pair
-xb1dna ph1d_b hold1 vss vss sg13_lv_nmos w=0.3u l=0.5u $ narrow, as xb1na
-xb1dnb ph1d_b ph1d vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
+* phase 2 = nor(clk, late1)
+xn2pa n2x clk vdd vdd sg13_lv_pmos w=1.2u l=1u $ series pair, takes the clock pin directly
+xn2pb n2 late1 n2x vdd sg13_lv_pmos w=1.2u l=1u $ series pair
+xn2na n2 clk vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
+xn2nb n2 late1 vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
+xph2bp ph2_b n2 vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver
+xph2bn ph2_b n2 vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
+xph2p ph2 ph2_b vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver
+xph2n ph2 ph2_b vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
 
-* hold phase 2 off until phase 1d and its switches have ended
-* The gap starts from the complement, so the phase 1d line carries no resistor; with one on it
-* the line rose too slowly and the 1d switches did not start at ss and 0.9 V.
-xr1l ph1d_b r1l vss rppd w=1u l=150u $ 40 kOhm, with 100 fF half of the non-overlap gap; one 18 ns ramp in its place stopped the whole modulator at the phase 2 edge
-xc1l r1l vdd cap_cmim w=8.2u l=8.2u $ 100 fF
-xg1p gap1 r1l vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xg1n gap1 r1l vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
-xr1g gap1 r1g vss rppd w=1u l=150u $ 40 kOhm, with 100 fF the other half
-xc1g r1g vss cap_cmim w=8.2u l=8.2u $ 100 fF, to vss because this node idles low before the first clock edge
-xl1p done1 r1g vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xl1n done1 r1g vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
+* phase 2d rises with phase 2 and falls one delay after it
+xr2d ph2_b r2d vss rppd w=1u l=75u $ 20 kOhm, as xr1d
+xc2d r2d vss cap_cmim w=11.5u l=11.5u $ 200 fF delay capacitor
+xf2d r2d ph2 vss vss sg13_lv_nmos w=0.5u l=0.5u $ clears the delay node as phase 2 rises
+xd2p ph2d r2d vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver, also the DAC gates
+xd2n ph2d r2d vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
+xd2bp ph2d_b ph2d vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver, also drives the next delay
+xd2bn ph2d_b ph2d vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
 
-* request phase 2 while clk is low and phase 1d has ended
-xq2pa req2_b clk_n vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xq2pb req2_b done1 vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xq2na req2_b clk_n q2x vss sg13_lv_nmos w=0.6u l=1u $ series pair, twice the logic unit
-xq2nb q2x done1 vss vss sg13_lv_nmos w=0.6u l=1u $ series pair
-xq2ip req2 req2_b vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xq2in req2 req2_b vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
+* hold phase 1 off until phase 2d has ended
+xr2l ph2d_b r2l vss rppd w=1u l=150u $ 40 kOhm, the non-overlap gap
+xc2l r2l vss cap_cmim w=16u l=16u $ 384 fF, the non-overlap gap, about 15 ns
+xl2p late2 r2l vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
+xl2n late2 r2l vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
 
-* drive phase 2 and its complement, break before make
-xp2pa p2x req2_b vdd vdd sg13_lv_pmos w=2u l=0.5u $ series pair of the line driver
-xp2pb ph2 ph2_b p2x vdd sg13_lv_pmos w=2u l=0.5u $ series pair
-xp2na ph2 req2_b vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-xp2nb ph2 ph2_b vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-xb2pa b2x req2 vdd vdd sg13_lv_pmos w=1u l=0.5u $ series pair at half width, as xb1pa
-xb2pb ph2_b ph2 b2x vdd sg13_lv_pmos w=1u l=0.5u $ series pair
-xb2na ph2_b req2 vss vss sg13_lv_nmos w=0.3u l=0.5u $ narrow, as xb1na
-xb2nb ph2_b ph2 vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-
-* hold phase 2d one short delay after the request ends
-xh2p h2x req2 vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit, charges the delay through xr2d
-xr2d h2x r2d vss rppd w=1u l=150u $ 40 kOhm, with 100 fF about 8 ns
-xh2n r2d req2 vss vss sg13_lv_nmos w=1u l=0.5u $ clears 100 fF in about 1 ns, as xh1n
-xc2d r2d vss cap_cmim w=8.2u l=8.2u $ 100 fF delay, to vss because this node idles low before the first clock edge
-xh2ip hold2 r2d vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xh2in hold2 r2d vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
-
-* drive phase 2d and its complement, break before make
-xp2dpa p2dx r2d vdd vdd sg13_lv_pmos w=2u l=0.5u $ series pair of the line driver, also the DAC gates
-xp2dpb ph2d ph2d_b p2dx vdd sg13_lv_pmos w=2u l=0.5u $ series pair
-xp2dna ph2d r2d vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-xp2dnb ph2d ph2d_b vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-xb2dpa b2dx hold2 vdd vdd sg13_lv_pmos w=2u l=0.5u $ series pair of the line driver
-xb2dpb ph2d_b ph2d b2dx vdd sg13_lv_pmos w=2u l=0.5u $ series pair
-xb2dna ph2d_b hold2 vss vss sg13_lv_nmos w=0.3u l=0.5u $ narrow, as xb1na
-xb2dnb ph2d_b ph2d vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-
-* hold phase 1 off until phase 2d and its gate line have ended
-xr2l ph2d_b r2l vss rppd w=1u l=150u $ 40 kOhm, with 100 fF half of the non-overlap gap
-xc2l r2l vss cap_cmim w=8.2u l=8.2u $ 100 fF, to vss as xc2d
-xg2p gap2 r2l vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xg2n gap2 r2l vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
-xr2g gap2 r2g vss rppd w=1u l=150u $ 40 kOhm, with 100 fF the other half
-xc2g r2g vdd cap_cmim w=8.2u l=8.2u $ 100 fF
-xl2p done2 r2g vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
-xl2n done2 r2g vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
 * double phase 2 into boost1
 xb1g1 k1n ph2 vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
 xb1g2 k1n ph2d vdd vdd sg13_lv_pmos w=0.6u l=1u $ logic unit
@@ -157,40 +102,14 @@ xdpa dpx d_b vdd vdd sg13_lv_pmos w=1.2u l=1u $ logic unit
 xdpb dp ph2d_b dpx vdd sg13_lv_pmos w=1.2u l=1u $ logic unit
 xdpn1 dp d_b vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
 xdpn2 dp ph2d_b vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
-xdpbp dp_b dp vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver
-xdpbn dp_b dp vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
+xdpbp dp_b dp vdd vdd sg13_lv_pmos w=1u l=0.5u $ drives the pump capacitor in a few ns
+xdpbn dp_b dp vss vss sg13_lv_nmos w=0.5u l=0.5u $ drives the pump capacitor in a few ns
 xdna dnx d vdd vdd sg13_lv_pmos w=1.2u l=1u $ logic unit
 xdnb dn ph2d_b dnx vdd sg13_lv_pmos w=1.2u l=1u $ logic unit
 xdnn1 dn d vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
 xdnn2 dn ph2d_b vss vss sg13_lv_nmos w=0.3u l=1u $ logic unit
-xdnbp dn_b dn vdd vdd sg13_lv_pmos w=1u l=0.5u $ line driver
-xdnbn dn_b dn vss vss sg13_lv_nmos w=0.5u l=0.5u $ line driver
-
-* wire loads of the line-driver stacks and the logic nodes
-* The node between the series PMOS of a line driver holds only junction capacitance, and a Newton
-* iterate there ran away at the first edge after a slow delay ramp.
-xwp1x p1x vss cparasitic c=2f
-xwb1x b1x vss cparasitic c=2f
-xwp1dx p1dx vss cparasitic c=2f
-xwb1dx b1dx vss cparasitic c=2f
-xwp2x p2x vss cparasitic c=2f
-xwb2x b2x vss cparasitic c=2f
-xwp2dx p2dx vss cparasitic c=2f
-xwb2dx b2dx vss cparasitic c=2f
-xwq1 req1 vss cparasitic c=1f
-xwq1b req1_b vss cparasitic c=1f
-xwq2 req2 vss cparasitic c=1f
-xwq2b req2_b vss cparasitic c=1f
-xwh1 hold1 vss cparasitic c=1f
-xwh2 hold2 vss cparasitic c=1f
-xww1 wait1 vss cparasitic c=1f
-xwg1 gap1 vss cparasitic c=1f
-xwg2 gap2 vss cparasitic c=1f
-xwq1x q1x vss cparasitic c=1f
-xwq2x q2x vss cparasitic c=1f
-xww1x w1x vss cparasitic c=1f
-xwh1x h1x vss cparasitic c=1f
-xwh2x h2x vss cparasitic c=1f
+xdnbp dn_b dn vdd vdd sg13_lv_pmos w=1u l=0.5u $ drives the pump capacitor in a few ns
+xdnbn dn_b dn vss vss sg13_lv_nmos w=0.5u l=0.5u $ drives the pump capacitor in a few ns
 
 * phase lines across both integrators, 400 um at 0.15 fF/um
 xwire1 ph1 vss cparasitic c=60f

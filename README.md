@@ -3,7 +3,7 @@
 dumsd2 is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator
 on IHP SG13G2 for the ECG and EEG channel of a wearable SoC. It runs from the SoC core supply of
 0.9 to 1.1 V at 0 to 70 C, samples at 64 kHz with an oversampling ratio of 64 (500 Hz band), and
-is built from 354 sg13_lv MOS, cap_cmim and rppd only. Because a transmission gate cannot pass a
+is built from 304 sg13_lv MOS, cap_cmim and rppd only. Because a transmission gate cannot pass a
 mid-rail signal at one volt, every mid-rail switch is a bootstrapped switch (Abo and Gray), fed
 by one clock doubler per phase, and every switch at a fixed level is driven by one of five shared
 bootstrapped gate lines. A real-number SystemVerilog model of the loop and a 64x sinc3 decimator
