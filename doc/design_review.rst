@@ -148,10 +148,11 @@ extracted layouts.
        and the off path of every phase-1d bootswitch conducted together at turn-on: at fast_hot
        with +0.9 of full scale from 50 Ohm the first integrator's input switch kept 0.45 V of
        overdrive out of 1.1 V, and the overdrive moved with the input.
-     - Every phase and its complement are a pair of cross-coupled NOR line drivers, so the
-       complement falls before its phase rises and rises after it falls, whatever the loads.
-       Break-before-make is at least 1.74 ns and the overdrive at least 0.79 VDD at every corner
-       (clock bench on commit 05c579e, extracted first integrator and bootswitch).
+     - Built and withdrawn: a generator of cross-coupled NOR line pairs gave at least 1.74 ns of
+       break-before-make and 0.79 VDD of overdrive (clock bench on commit 05c579e, extracted first
+       integrator and bootswitch), but whole-modulator transients stopped with it in the CI run of
+       commit 950c26e. The product keeps the earlier generator (-3.8 to -8.0 ns, 0.32 to 0.69 VDD),
+       and the goals stand in ``signoff/pending``.
      - clock bench at every corner, goals on ``break_before_make`` (1 ns) and
        ``switch_overdrive`` (0.75 VDD) in ``signoff/dumsd2.toml``
    * - DR17
@@ -159,9 +160,9 @@ extracted layouts.
      - Power-up. The whole modulator at fast_hot and 0.9 V with +0.4 of full scale stopped 6.4 us
        into the 10 us supply ramp, because the complement of phase 1 drove a delay resistor into
        a clear device gated by its own inverse and the pair latched near 0.57 V.
-     - No device of the new clock generator fights a resistor at any supply, and each delay
-       capacitor returns to the rail at which its node idles, so every delay node follows the
-       ramp.
+     - Found in the withdrawn generator's work: a delay resistor driven into a clear device gated
+       by its own inverse latched near 0.57 V. The cure (no device fighting a resistor) went with
+       that generator, so the landed generator still has this path; not mended.
      - ``make powerup``: 10 us and 1 ms ramps with the clock running from the start, at the three
        corners and four crossings, DC inputs of -0.8, 0 and +0.8 of full scale (``doc/powerup.rst``)
    * - DR18
@@ -169,14 +170,15 @@ extracted layouts.
      - Bottom-plate margin. The shared gate lines fell several ns after their phase and phase 1d
        8 ns after it, so the summing plate opened only 2 to 3 ns before the input switch at
        slow_cold, and psrr was met by 0.6 dB.
-     - Phase 1d is held by two delays after phase 1 is released. The margin is 33 ns at fast_hot,
-       42 ns at typical and 62 ns at slow_cold (clock bench on commit 05c579e). VBREF is decoupled
-       by 5 pF, which removed a sampled error of the CMFB (design notes).
+     - VBREF is decoupled by 5 pF, which removed a sampled error of the CMFB (design notes). A
+       generator with 33 to 62 ns of margin (commit 05c579e) was withdrawn with the one above, so
+       the margin stays at 2.5 to 4.8 ns (clock bench, schematic with the extracted first
+       integrator) and the goal stands in ``signoff/pending``.
      - clock bench goal ``bottom_plate`` (15 ns); psrr goal of 56 dB on every CI sample;
        ``make seeds`` with 16 further seeds at slow_cold and fast_hot (``doc/seeds.rst``)
    * - DR20
      - high
-     - CI ledger. At the plan's per-run budgets psrr, density, sine and the short benches add to
+     - CI ledger. At the architecture's per-run budgets psrr, density, sine and the short benches add to
        more than the 240 CPU-minutes of CI before any mode, and every added row at every corner
        multiplies that.
      - The measured cost of every transient of the CI run is kept below, with the ledger of the
