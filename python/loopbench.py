@@ -147,7 +147,10 @@ def settle(folder, vdd, vrefp, vrefn):
     clock = f"pulse(0 {vdd} {PERIOD:.6g} 5n 5n {PERIOD / 2 - 5e-9:.6g} {PERIOD:.6g})"
     body = network(vdd, vrefp, vrefn, f"pwl(0 0 10u {vdd})", clock, hold_lines({node: 0.0 for node in nodes}, ()))
     saved = " ".join(nodes + ["v1p", "v1n", "v2p", "v2n", "vcmo", "vdd"])
-    control = [f"save {saved}", f"tran 0.2u {STOP:.6g} 0 0.2u uic", "set filetype=binary", f"write settle.raw {saved}", "rusage all"]
+    # abstol 0.1 pA: with the default 1 pA, a loop whose OTA tails are cut off stopped at the first
+    # clock edge ('Timestep too small' at node vdd); on the landed circuit at typical it changes the
+    # accepted points by under 0.1 % (7,406 against 7,412).
+    control = [f"save {saved}", "option abstol=1e-13", f"tran 0.2u {STOP:.6g} 0 0.2u uic", "set filetype=binary", f"write settle.raw {saved}", "rusage all"]
     benchdeck.simulate(folder, "settle", benchdeck.deck("dumsd2 loop-gain settling run", body, control))
     waves = benchdeck.vectors(folder / "settle.raw", prefix="")
     if waves["time"][-1] < STOP * 0.999:
