@@ -70,8 +70,12 @@ Operating conditions
      - bcs
 
 The clock must start after the supply has settled. Every bench starts it one clock period after
-the start of a 10 us supply ramp. ``make powerup`` (clock from the start of 10 us and 1 ms ramps) has
-not been run whole on the present circuit.
+the start of a 10 us supply ramp. ``make powerup`` (clock from the start of 10 us and 1 ms ramps, schematic
+cells, run at commit 1314e8a, whose circuit this is) stopped 9 of its 28 runs during the ramp
+('Timestep too small' in ngspice), at slow_cold, at slow_mos_fast_passives, at fast_hot_0v9 and
+on the 1 ms ramp at typical; ``doc/powerup.rst`` lists the misses, and the cause was not traced.
+An SoC simulation that powers this netlist up with its clock already running may stop the same
+way: start the clock after the supply has settled.
 
 Clock timing
 ------------

@@ -336,6 +336,30 @@ Supply ramps that stopped with a longer delay
    margin needs a clock generator that comes up cleanly with it. That generator is described
    under Clock generator above.
 
+Power-up runs that stopped during the supply ramp
+   ``make powerup`` at commit 1314e8a (schematic cells) stopped 9 of its 28 runs with 'Timestep
+   too small' at node vdd, each during the ramp: of the 10 us ramps, slow_cold at 0 and +0.8 of
+   full scale (8.56 us), slow_mos_fast_passives at -0.8, 0 and +0.8 (9.04 us) and fast_hot_0v9 at
+   +0.8 (6.48 us); of the 1 ms ramps, typical (0.70 ms), fast_hot_0v9 (0.65 ms) and
+   slow_mos_fast_passives (0.91 ms), labelled by reading each run's log. A corner stops at the same
+   instant whatever its DC input, so the event lies in the clock generator or the bias as they come
+   up, not in the signal path. Reruns of the slow_cold and slow_mos_fast_passives decks at zero
+   input with abstol 0.1 pA stopped at the same instants. The break-before-make generator, with which a
+   power-up at fast_hot_0v9 that had stopped ran to its end, is withdrawn (see Clock generator), and
+   the cause in the landed generator was not traced. A row of signoff is given no value when one of its runs stops,
+   so doc/powerup.rst holds no figure of the 19 runs that finished; both ramp groups stand in
+   signoff/pending.
+
+Loop bench settle run with the OTA tails cut off
+   In the CI run of commit 1314e8a, the planted OTA-tail fault gave no sndr figure at typical: the
+   loop bench's settle run stopped 0.75 us after the first clock edge ('Timestep too small', node
+   vdd), with both integrators' outputs near ground. With abstol 0.1 pA in place of 1 pA the
+   settle run of the faulted copy runs to its end, and sndr reads 37.1, 39.5 and 38.6 dB at
+   typical, slow_cold and fast_hot (``signoff sim`` of the model bench on the patched copy,
+   schematic). On the landed circuit the typical settle run takes 7,406 accepted points against
+   7,412, and the ota bench gives 47.8 to 49.5 dB and 71.8 to 74.7 degrees over the three corners
+   (``signoff sim``, schematic).
+
 Open-integrator start that differed between the two psrr runs
    One typical sample gave 21.4 dB: its first integration with the ripple on the supply ramp
    differed from that of the clean run, so v1 stood 65 mV apart in the two runs and drifted

@@ -162,7 +162,9 @@ extracted layouts.
        a clear device gated by its own inverse and the pair latched near 0.57 V.
      - Found in the withdrawn generator's work: a delay resistor driven into a clear device gated
        by its own inverse latched near 0.57 V. The cure (no device fighting a resistor) went with
-       that generator, so the landed generator still has this path; not mended.
+       that generator, so the landed generator still has this path; not mended. ``make powerup``
+       at commit 1314e8a stopped 9 of its 28 runs during the ramp (listed in the design notes and
+       ``signoff/pending``); the cause was not traced.
      - ``make powerup``: 10 us and 1 ms ramps with the clock running from the start, at the three
        corners and four crossings, DC inputs of -0.8, 0 and +0.8 of full scale (``doc/powerup.rst``)
    * - DR18
@@ -175,7 +177,8 @@ extracted layouts.
        the margin stays at 2.5 to 4.8 ns (clock bench, schematic with the extracted first
        integrator) and the goal stands in ``signoff/pending``.
      - clock bench goal ``bottom_plate`` (15 ns); psrr goal of 56 dB on every CI sample;
-       ``make seeds`` with 16 further seeds at slow_cold and fast_hot (``doc/seeds.rst``)
+       ``make seeds`` with 16 further seeds at slow_cold and fast_hot (``doc/seeds.rst``): at
+       commit 1314e8a 50.8 to 90.5 dB over 32 samples, the 50 dB row met and the 56 dB goal missed
    * - DR20
      - high
      - CI ledger. At the architecture's per-run budgets psrr, density, sine and the short benches add to
