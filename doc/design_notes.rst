@@ -343,7 +343,13 @@ Power-up runs that stopped during the supply ramp
    +0.8 (6.48 us); of the 1 ms ramps, typical (0.70 ms), fast_hot_0v9 (0.65 ms) and
    slow_mos_fast_passives (0.91 ms), labelled by reading each run's log. A corner stops at the same
    instant whatever its DC input, so the event lies in the clock generator or the bias as they come
-   up, not in the signal path. Reruns of the slow_cold and slow_mos_fast_passives decks at zero
+   up, not in the signal path. In the record of the slow_cold run at zero input, read up to the
+   stop, the clock is low and ph1 follows VDD (0.75 V at VDD = 0.77 V), but ph1_b stands at 0.32 V
+   with its driver's input n1 at 0 V: the driver's PMOS (1/0.5 um) feeds the 20 kOhm delay
+   resistor xr1d into the clear device xf1d, which ph1 holds on, so ph1_b cannot rise while ph1
+   stays high. This is the path of the power-up latch of the design review (DR17). ph1_b is still rising
+   from that state (0.23 V at 7.85 us) when the run stops; what moves in the last step was not
+   traced, since the record holds only the generator's nodes. Reruns of the slow_cold and slow_mos_fast_passives decks at zero
    input with abstol 0.1 pA stopped at the same instants. The break-before-make generator, with which a
    power-up at fast_hot_0v9 that had stopped ran to its end, is withdrawn (see Clock generator), and
    the cause in the landed generator was not traced. A row of signoff is given no value when one of its runs stops,
