@@ -8,7 +8,7 @@ LAYOUT_SCRIPTS := layout/draw.py layout/bootswitch.py
 SWEEPS := $(wildcard sweeps/*.toml)
 SWEEP_JOBS ?= 2
 
-.PHONY: all build layout sim test pytest signoff plots layout-plots rtl-check flow dcsweep crossings powerup seeds clean
+.PHONY: all build layout sim test pytest signoff plots layout-plots rtl-check flow dcsweep crossings powerup seeds commonmode clean
 
 all: build
 
@@ -68,6 +68,10 @@ powerup: build
 # psrr on seeds 10001 to 10016, beside the eight that CI uses
 seeds: build
 	$(call sweep,seeds,--seed 1)
+
+# the model with OTA1's lowest gain over the input common-mode range
+commonmode: build
+	$(call sweep,commonmode,)
 
 # regenerate the datasheet plots of doc/ (doc/dcsweep.csv comes from make dcsweep)
 plots: build

@@ -162,6 +162,63 @@ Output common mode of OTA1 above VCMO
    the error is a common mode, so no row moves. A VBREF for each OTA would remove the tracking
    part and needs a port of the bias cell. It is not built.
 
+Input noise of 34.9 uV at fast_hot
+   The first cut shared one OTA cell between both integrators, and the noise bench put 81 % of
+   OTA1's in-band noise in the PMOS loads and sources (32 um2 at W/L 2, so gm_p/gm_n near 0.8).
+   Larger or longer PMOS devices lower that noise, but their gate capacitance pulls the mirror
+   pole down onto the 1.7 MHz unity gain, and a tail of 3 uA raised both together. OTA1 is now a
+   cell of its own (``ota1``) with the same current. The pair is 196 um2, the loads and sources
+   are 63 um2 at W/L 0.78, the sink bottom devices 45 um2 at the replica's W/L, and 1 pF a side
+   of cap_cmim on the outputs brings the unity gain to 1.0 MHz, where the loop still settles to
+   well under 0.1 % in a phase. The power is unchanged. The steps are below, each from the noise
+   bench at fast_hot and the ota bench at fast_hot and slow_cold (``signoff sim
+   signoff/dumsd2.toml noise|ota``, OTA schematic in the extracted first integrator's wiring).
+   The noise is an estimate from .noise and kT/C, of which kT/C is 18.1 uV at fast_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - OTA1 change from the first cut
+        - noise, fast_hot
+        - worst OTA1 margin, fast_hot
+        - OTA1 gain, slow_cold
+      * - none (first cut)
+        - 34.9 uV
+        - 73.8 deg
+        - 47.8 dB
+      * - loads and sources 8/8 um
+        - 28.6 uV
+        - 55.9 deg
+        - 49.5 dB
+      * - loads and sources 6/8 um
+        - 28.9 uV
+        - 59.4 deg
+        - 49.4 dB
+      * - 6/8 um, pair 196 um2, sink bottom 4/20 um
+        - 27.4 uV
+        - 62.4 deg
+        - 46.2 dB
+      * - tail 3 uA, loads 8/8 um, pair 196 um2, sinks doubled
+        - 28.0 uV
+        - 57.8 deg
+        - 45.8 dB
+      * - 6/8 um, pair 196 um2, 0.5 pF load a side
+        - 27.8 uV
+        - 66.6 deg
+        - 49.3 dB
+      * - same, sink bottom 3/15 um
+        - 27.0 uV
+        - 66.6 deg
+        - 47.5 dB
+      * - loads 7/9 um, pair 196 um2, sink bottom 3/15 um, 1 pF load a side (built)
+        - 25.6 uV
+        - 65.5 deg
+        - 47.8 dB
+
+   A sink bottom device at 4/20 um left the replica's W/L but not its length, and moved OTA1's
+   output common mode by 22 mV at slow_cold, which cost 3 dB of gain. At 3/15 um the shift is
+   13 mV and the gain 47.8 dB.
+
 Comparator and SR latch
 -----------------------
 

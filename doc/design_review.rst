@@ -5,9 +5,9 @@ The architecture of dumsd2 was reviewed before any circuit was drawn, by working
 through it at the worst corner. The table keeps each case that held, its severity, the fix and the
 test or run that covers it. A second set of cases (R1 to R3) came from a later reading of the
 architecture and the requirements, a third (DR11 to DR14) from the review of the first
-whole-modulator runs, and a fourth (DR15, DR17, DR18, DR20 and DR22) from the review of the built
-specification. DR16, DR19 and DR21 concern the input common mode, the chopper and the third-order
-loop, and come with those parts. Each figure says whether it comes from the schematic or from the
+whole-modulator runs, and a fourth (DR15 to DR18, DR20 and DR22) from the review of the built
+specification. DR19 and DR21 concern the chopper and the third-order loop, and come with those
+parts. Each figure says whether it comes from the schematic or from the
 extracted layouts.
 
 .. list-table::
@@ -155,6 +155,28 @@ extracted layouts.
        and the goals stand in ``signoff/pending``.
      - clock bench at every corner, goals on ``break_before_make`` (1 ns) and
        ``switch_overdrive`` (0.75 VDD) in ``signoff/dumsd2.toml``
+   * - DR16
+     - medium
+     - Input common mode. Cs1 samples the input against VCM and returns to a reference, so the
+       summing nodes settle at about 1.10 V - VIN_cm, and OTA1's pair leaves saturation near the
+       top of that range at slow_cold. An input at a common mode of 0.30 V puts the summing nodes
+       at 0.775 V there, and no document stated the range.
+     - Measured and not mended at slow_cold. The first integrator's commonmode bench (extracted)
+       meets the gain and offset rows at 0.55, 0.78 and 0.80 V at every corner and at 0.30 and
+       0.32 V at typical and fast_hot (40.6 dB at 0.30 V at typical). At slow_cold OTA1 stops
+       integrating at 0.30 V and gives -2.5 dB at 0.32 V. Three OTA1 designs were run at
+       slow_cold: the first cut (19.8 and 32.8 dB), the noise-sized cell that is built (no gain,
+       -2.5 dB), and a headroom variant with the pair at W/L 0.25 and the loads at W/L 2.8
+       (28.4 and 37.1 dB, drawn and extracted), which gives 37.6 uV of input noise at fast_hot
+       and is not built. Moving the top-plate level of Cs1 down frees the top of the range but
+       lowers the summing nodes at 0.80 V, where the summing switch xs4p already sees 1.21 V of
+       gate-source voltage at fast_hot (transient of the commonmode deck), so it was not taken. The
+       common-mode-insensitive input of the architecture (a separate DAC capacitor) doubles the
+       sampled kT/C and would put input_noise above 31 uV at fast_hot (estimate). The rows stand in
+       ``signoff/pending`` and the datasheet states the measured range.
+     - ``commonmode`` bench of ``signoff/integrator1.toml`` at 0.30, 0.32, 0.55, 0.78 and 0.80 V
+       at every corner (gain and charge offset rows); ``sweeps/commonmode.toml`` runs the model
+       with the worst common-mode gain
    * - DR17
      - high
      - Power-up. The whole modulator at fast_hot and 0.9 V with +0.4 of full scale stopped 6.4 us

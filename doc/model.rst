@@ -85,14 +85,14 @@ at the corner it is run at, through the corner's header and the cells' netlist.
    * - A of each OTA (``gain1_db``, ``gain2_db``)
      - the ota bench (``python/loopbench.py ota``) run whole in its own folder,
        ``gain_ota1_phi2_db`` and ``gain_ota2_phi2_db``: the DC gain in the integrating phase
-     - 49.15 dB, 50.18 dB
+     - 49.98 dB, 50.20 dB
    * - sigma_ktc (``ktc_uv``)
      - Cs1 from a 1 kHz .ac of the Cs1 units of ``spice/integrator1.sp``, then sqrt(4kT/Cs1) at
        the corner's temperature (kT/C of both sides in both phases)
      - 128.8 uV for 0.999 pF
    * - Voff (``offset_mv``)
      - ``benches/comparator.sp`` run whole, ``offset_mv`` (no mismatch sample)
-     - -1 mV
+     - 1 mV
    * - c of each integrator (``parasitic1``, ``parasitic2``)
      - the gate capacitance of one OTA input device (``xinp`` of the ota cell) from the same .ac,
        held at VCM with its source at 0.25 V and drain at VDD - 0.45 V, plus the summing-node
@@ -101,8 +101,16 @@ at the corner it is run at, through the corner's header and the cells' netlist.
        (77 fF)
      - 0.206, 0.850 (0.604 pF, Ci1 3.996 pF, Ci2 0.801 pF)
    * - sigma_ota (``ota_uv``)
-     - none: the model bench runs without OTA noise
-     - 0
+     - the noise bench's .noise deck of OTA1 (``noise_estimate_run`` in ``python/benchdeck.py``,
+       which ``python/benchrun.py noise`` runs too). OTA1's in-band noise is its baseband part
+       (flicker and thermal, 0.1 to 500 Hz) plus its white part folded from the closed-loop
+       bandwidth. The model draws it as white noise of sqrt(64 P) a sample for an in-band power P,
+       so that P reaches the band at an OSR of 64. The kT/C part of the estimate is left out,
+       because sigma_ktc already carries it. An OTA1 whose gain is below 1 from 10 Hz on (the
+       planted fault below) takes 10 Hz as the bound of its unity-gain frequency for the folded
+       part, and the bench prints a line that says so. This is an estimate from .noise, not a
+       transient measurement
+     - 134.7 uV (16.8 uV in band)
 
 The comparator deck is run with its title, model libraries, cell includes and its vdd, vrefp
 and vrefn parameters dropped, so that the corner's values hold. An OTA loop whose gain never
@@ -121,6 +129,12 @@ the three bins that the Hann main lobe covers around the tone, and bins 0 and 1 
 DC. A tone off a bin centre is refused, because Hann sidelobes of an off-centre tone would
 swamp the band.
 
+The bench then runs the same tone, seed and cycle count at amplitudes of 0.25, 0.5, 0.6, 0.7,
+0.8 and 0.9 of full scale and prints the highest SNDR as ``peak_sndr_db`` with its amplitude as
+``peak_amplitude_dbfs``. The six runs add about 10 s of CPU time. It prints the OTA1 noise that
+it used as ``ota_noise_sample_uv`` (a sample) and ``ota_noise_inband_uv`` (in band), and both
+``sndr_db`` and the peak include it.
+
 Each figure below comes from ``signoff sim signoff/dumsd2.toml model --corner CORNER``, with the
 bootswitch and the first integrator extracted from their layouts (drawn by ``make layout``),
 every other cell as a schematic, and the model run on their block parameters.
@@ -133,48 +147,164 @@ every other cell as a schematic, and the model run on their block parameters.
      - slow_cold
      - fast_hot
    * - OTA1, OTA2 DC gain (dB)
-     - 49.15, 50.18
-     - 48.04, 48.91
-     - 49.44, 50.61
+     - 49.98, 50.20
+     - 48.02, 48.88
+     - 50.86, 50.63
    * - Cs1 (pF), sigma_ktc (uV)
      - 0.999, 128.8
      - 1.098, 117.2
      - 0.900, 145.1
    * - comparator offset (mV)
-     - -1
-     - -1
-     - -1
+     - 1
+     - 1
+     - 1
    * - parasitic c1, c2
      - 0.206, 0.850
      - 0.160, 0.635
      - 0.253, 1.065
+   * - sigma_ota (uV), OTA1 noise in band (uV), estimates from .noise
+     - 134.7, 16.8
+     - 130.4, 16.3
+     - 145.3, 18.2
    * - leakage p1, p2
-     - 0.99913, 0.99769
-     - 0.99902, 0.99733
-     - 0.99916, 0.99781
+     - 0.99921, 0.99770
+     - 0.99901, 0.99733
+     - 0.99929, 0.99781
    * - gain error g1, g2
-     - 0.99495, 0.99201
-     - 0.99445, 0.99152
-     - 0.99495, 0.99177
+     - 0.99541, 0.99203
+     - 0.99443, 0.99149
+     - 0.99571, 0.99179
    * - sndr_db (limit 56, stretch 62)
-     - 69.61
-     - 70.13
-     - 70.21
+     - 69.66
+     - 69.52
+     - 69.43
+   * - peak_sndr_db at peak_amplitude_dbfs
+     - 70.89 at -4.44
+     - 71.04 at -1.94
+     - 70.51 at -3.10
    * - CPU time of the bench (s)
-     - 106
-     - 108
-     - 89
+     - 127
+     - 125
+     - 132
 
 The ota bench's clocked settling run takes most of the CPU time.
+
+Input common mode
+-----------------
+
+Cs1 samples the input against VCM, so OTA1's summing nodes settle near 1.10 V less the input
+common mode. The model bench takes OTA1's gain at an input common mode of 0.55 V from the ota
+bench. The common-mode bench (``benches/integrator1_cm.sp``, bench ``commonmode`` of
+``signoff/integrator1.toml``) measures it across the input range on the extracted integrator1.
+The integrator is clocked by the clock generator and the shared gate lines and loaded by the
+second integrator's input network, and the references toggle each cycle. Each input side is
+driven through 10 kOhm with a 10 mV differential input, the references through 1 kOhm and CLK
+with 5 ns edges through 50 Ohm. At each of the input common modes 0.30, 0.32, 0.55, 0.78 and
+0.80 V the deck runs 12 cycles to settle and 8 cycles to measure, all on one mismatch draw.
+
+``python/commonmode.py`` samples v1 and the summing nodes 0.2 us before the end of each phase 2
+of the window and prints these figures for each common mode (``cm300`` for 0.30 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``cm300_summing_v``
+     - summing-node level at the last sample (V)
+   * - ``cm300_summing_rise_v``
+     - its change over the window (V), which shows how far the level is from settled
+   * - ``cm300_gain_db``
+     - OTA1's DC gain from the settled virtual-ground error, A = -dv1/dvx, by a straight-line fit
+       of the differential summing node against v1 over the 9 samples. The toggled references
+       swing v1 by 0.125 V each cycle and OTA1's offset drops out of the fit. A settling error at
+       the end of phase 2 reads as a lower gain
+   * - ``cm300_offset_fs``
+     - drift of v1 per cycle over the 8 cycles over a1 = 1/4 and 0.5 V, less the 0.02 of full
+       scale that the input gives, as in the charge_offset row
+
+Both are held at every corner, the gain to the ota_gain row's 40 dB and the offset to the
+charge_offset row's 0.02 of full scale. An integrator that no longer takes the reference step
+prints no gain or offset, so those rows stand as not measured. The figures below come from
+``signoff sim signoff/integrator1.toml commonmode --corner CORNER`` (extracted integrator1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - input common mode (V)
+     - typical: level (V), gain (dB), offset (FS)
+     - slow_cold
+     - fast_hot
+   * - 0.30
+     - 0.781, 40.59, 0.0034
+     - 0.775, none, none (v1 no longer takes the reference step)
+     - 0.779, 50.33, 0.0005
+   * - 0.32
+     - 0.763, 43.60, 0.0025
+     - 0.759, -2.50, none (v1 steps 0.050 V in place of 0.125 V)
+     - 0.761, 50.90, 0.0005
+   * - 0.55
+     - 0.549, 50.78, 0.0007
+     - 0.548, 49.09, 0.0008
+     - 0.547, 51.54, 0.0001
+   * - 0.78
+     - 0.332, 51.00, 0.0001
+     - 0.330, 49.41, 0.0003
+     - 0.333, 51.73, 0.0007
+   * - 0.80
+     - 0.313, 51.05, 0.0001
+     - 0.311, 49.49, 0.0003
+     - 0.314, 51.77, 0.0007
+   * - CPU time of the bench (s)
+     - 324
+     - 323
+     - 324
+
+At slow_cold the integrator does not work at input common modes of 0.30 and 0.32 V, where the
+summing nodes sit near 0.76 to 0.78 V, so the gain and offset rows of those levels are missed
+there. At 0.30 and 0.32 V the summing level still rises by 20 to 29 mV over the window, so the
+gain printed there is slightly higher than at the settled level. This matters at typical, where
+0.30 V meets the 40 dB row by 0.6 dB only.
+
+``make commonmode`` (``sweeps/commonmode.toml``) runs the model bench with OTA1 at its lowest
+gain of the common-mode deck of the same corner in place of the ota bench's gain, and holds its
+``sndr_db`` to the specification's 56 dB. Run as ``signoff sim sweeps/commonmode.toml model
+--corner CORNER`` it gives these model figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - lowest OTA1 gain (dB), at input common mode (V)
+     - 40.59 at 0.30
+     - none (no gain at 0.30 V)
+     - 50.33 at 0.30
+   * - sndr_db
+     - 69.39
+     - not measured (the bench stops without a gain at 0.30 V)
+     - 70.16
+   * - peak_sndr_db at peak_amplitude_dbfs
+     - 71.05 at -1.94
+     - not measured
+     - 70.39 at -4.44
+   * - CPU time of the bench (s)
+     - 451
+     - 450
+     - 429
 
 Planted fault
 -------------
 
-``tests/faults/ota_tail_gate.patch`` ties the gate of the OTA's tail device (``xtail``) to vdd in
-place of the bias mirror node, so the tail no longer copies the bias current. One ota cell serves
-both integrators, and the model turns their lost gain into a missed sndr at every corner. With
-the patch applied to a copy, ``signoff sim signoff/dumsd2.toml model --corner CORNER`` gives the
-figures below (bootswitch and first integrator extracted, other cells as schematics, model run).
+``tests/faults/ota_tail_gate.patch`` ties the gate of the first OTA's tail device (``xtail`` of
+``spice/ota1.sp``) to vdd in place of the bias mirror node, so the tail no longer copies the bias
+current. The model turns OTA1's lost gain into a missed sndr at every corner. With the patch
+applied to a copy, ``signoff sim signoff/dumsd2.toml model --corner CORNER`` gives the figures
+below (bootswitch and first integrator extracted, other cells as schematics, model run). OTA1's
+gain is then below 1 from 10 Hz on, so its noise estimate takes 10 Hz as the bound of its
+unity-gain frequency.
 
 .. list-table::
    :header-rows: 1
@@ -184,25 +314,29 @@ figures below (bootswitch and first integrator extracted, other cells as schemat
      - slow_cold
      - fast_hot
    * - OTA1, OTA2 DC gain (dB)
-     - -7.54, 25.91
-     - -18.62, 51.41
-     - -5.58, 6.91
+     - -13.24, 50.43
+     - -14.12, 49.09
+     - -10.38, 50.89
+   * - sigma_ota (uV), estimate from .noise
+     - 174.2
+     - 1000.6
+     - 805.8
    * - leakage p1, p2
-     - 0.867, 0.966
-     - 0.836, 0.998
-     - 0.877, 0.851
+     - 0.851, 0.998
+     - 0.844, 0.997
+     - 0.862, 0.998
    * - gain error g1, g2
-     - 0.224, 0.884
-     - 0.077, 0.994
-     - 0.259, 0.440
+     - 0.130, 0.992
+     - 0.122, 0.992
+     - 0.168, 0.992
    * - sndr_db
-     - 43.97
-     - 38.47
-     - 34.04
+     - 43.99
+     - 45.47
+     - 46.91
    * - CPU time of the bench (s)
-     - 115
-     - 89
-     - 89
+     - 105
+     - 101
+     - 107
 
 Running the model
 -----------------
@@ -286,4 +420,5 @@ from the transistors' state at the start of their window and returns the model's
 its distance from the transistors'.
 
 The model keeps neither the OTAs' output swing, slew rate and settling, nor capacitor mismatch,
-charge injection, the second integrator's kT/C or flicker noise.
+charge injection or the second integrator's kT/C. OTA1's flicker noise enters as white noise of
+the same in-band power, so its spectral shape is not kept.

@@ -1,4 +1,4 @@
-"""Deck helpers shared by the benches: clock, windows, sources and ngspice runs"""
+"""Deck helpers shared by the benches: clock, windows, sources, ngspice runs and the noise estimate"""
 
 import os
 import pathlib
@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import clocking  # noqa: E402
+import noise_estimate  # noqa: E402
 import rawfile  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -104,3 +105,63 @@ def sampling_capacitor_lines():
     if not lines:
         raise SystemExit("benchdeck: no Cs1 units (xcsp*) found in spice/integrator1.sp")
     return [f"{name} cst 0 {rest}" for name, rest in lines]
+
+
+BAND_HIGH = 500.0
+BAND_LOW = BAND_HIGH / 10 ** 3.7
+OVERSAMPLING = 64
+OTA_LOAD = "1.5p"
+FEEDBACK_FACTOR = 0.8
+
+
+def noise_estimate_run(folder, bounded_unity=False):
+    """The .noise deck of the first OTA and Cs1 at this corner, and its in-band parts.
+
+    Returns a dict of powers in V^2 in the band (ktc, baseband, folded), the rms total in V, Cs1
+    in F, the unity-gain frequency in Hz, the OTA outputs in V and each device group's share.
+    With bounded_unity, an OTA whose gain is below 1 from the first frequency of the sweep takes
+    that frequency as the upper bound of its unity-gain frequency, and unity_bounded is True.
+    """
+    vdd, vrefp, vrefn, temp = (float(setting(name)) for name in ("VDD", "VREFP", "VREFN", "TEMP"))
+    body = "\n".join([
+        f"vsup vdd 0 {vdd}", f"vrp vrefp 0 {vrefp}", f"vrn vrefn 0 {vrefn}",
+        "xbias vdd 0 ibias1 ibias2 vbref vrefp vrefn vcm vcmo bias",
+        "vid vid 0 0 ac 1", "eip ipa 0 vid 0 0.5", "ein ina 0 vid 0 -0.5",
+        "cip ipa ip 1", "cin ina in 1",
+        "lfp on lp 1G", "vsp ip lp 0.05", "lfn op ln 1G", "vsn in ln 0.05",
+        "xota ip in op on cm ibias1 vdd 0 ota1",
+        "ecm cm 0 value={v(vbref) + 10*((v(op)+v(on))/2 - v(vcmo))}",
+        f"cl1 op 0 {OTA_LOAD}", f"cl2 on 0 {OTA_LOAD}",
+        ".nodeset v(op)=0.5 v(on)=0.5 v(ip)=0.55 v(in)=0.55 v(cm)=0.4",
+        "vcs cst 0 dc 0 ac 1", *sampling_capacitor_lines(),
+    ])
+    control = [
+        "op", "print v(op) v(on) v(ip) v(in)",
+        "ac lin 1 1k 1k", "let cs1 = -imag(i(vcs))/(2*pi*1k)", "print cs1",
+        "ac dec 20 10 100meg", "let gain = mag(v(op)-v(on))", "wrdata ota_gain.txt gain",
+        "noise v(op,on) vid dec 20 10k 1meg", "setplot previous", "wrdata white.txt inoise_spectrum",
+        f"noise v(op,on) vid dec 20 {BAND_LOW:.6g} {BAND_HIGH * 1.001:.6g} 1", "setplot previous",
+        "wrdata band.txt inoise_spectrum", "setplot next",
+        "print all",
+    ]
+    log = simulate(folder, "noise", deck("dumsd2 noise estimate", body, control))
+    operating = dict(re.findall(r"(?m)^v\((\w+)\) = (\S+)$", log))
+    cs1 = re.search(r"(?m)^cs1 = (\S+)$", log)
+    if cs1 is None or "op" not in operating or "on" not in operating:
+        raise SystemExit(f"benchdeck: the noise deck printed no operating point or Cs1; see {folder / 'noise'}.log")
+
+    # estimate the parts
+    gain = np.loadtxt(folder / "ota_gain.txt")
+    unity = noise_estimate.unity_frequency(gain[:, 0], gain[:, 1], bounded=bounded_unity)
+    band = np.loadtxt(folder / "band.txt")
+    baseband = noise_estimate.band_power(band[:, 0], band[:, 1], BAND_LOW, BAND_HIGH)
+    white = np.loadtxt(folder / "white.txt")
+    folded = noise_estimate.folded_white(noise_estimate.white_level(white[:, 1]), FEEDBACK_FACTOR, unity, OVERSAMPLING)
+    ktc = noise_estimate.ktc_power(float(cs1[1]), temp + 273.15, OVERSAMPLING)
+
+    # share the baseband part among device groups
+    shares = noise_estimate.shares(noise_estimate.group_totals(noise_estimate.device_totals(log, "inoise")))
+    return {"outputs": (float(operating["op"]), float(operating["on"])), "cs1": float(cs1[1]), "unity": unity,
+            "unity_bounded": bool(unity == gain[0, 0] and gain[0, 1] < 1),
+            "ktc": ktc, "baseband": baseband, "folded": folded, "shares": shares,
+            "total": noise_estimate.rms_total(ktc, baseband, folded)}

@@ -1,4 +1,4 @@
-"""Figures of the sine, psrr and startup decks, from the raw files that they write."""
+"""Figures of the sine, psrr, startup and common-mode decks, from the raw files that they write."""
 
 import pathlib
 import sys
@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import benchdeck  # noqa: E402
 import bitstream  # noqa: E402
 import clocking  # noqa: E402
+import commonmode  # noqa: E402
 import psrr  # noqa: E402
 import settling  # noqa: E402
 import sinefit  # noqa: E402
@@ -73,8 +74,21 @@ def post_startup(folder):
     print(f"time_us = {(latest - ramp_end) * 1e6:.6g}")
 
 
+def post_commonmode(folder):
+    # A level whose integrator no longer takes the reference step prints no gain or offset, so
+    # its rows stand as not measured while the other levels are still judged.
+    found, unreadable = commonmode.record_figures(folder)
+    for level, values in found.items():
+        tag = commonmode.figure_tag(level)
+        for name in ("summing_v", "summing_rise_v", "gain_db", "offset_fs"):
+            if name in values:
+                print(f"{tag}_{name} = {values[name]:.6g}")
+    if unreadable:
+        raise SystemExit(f"benchpost: no readable record at input common modes {', '.join(unreadable)} V")
+
+
 def main():
-    posts = {"sine": post_sine, "psrr": post_psrr, "startup": post_startup}
+    posts = {"sine": post_sine, "psrr": post_psrr, "startup": post_startup, "commonmode": post_commonmode}
     if len(sys.argv) != 2 or sys.argv[1] not in posts:
         raise SystemExit(f"usage: benchpost.py {'|'.join(posts)}")
     posts[sys.argv[1]](pathlib.Path(benchdeck.setting("DIR")))

@@ -1,7 +1,6 @@
 """Command benches of the whole modulator: density, stress and noise."""
 
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -12,7 +11,6 @@ import benchdeck  # noqa: E402
 import bitstream  # noqa: E402
 import model  # noqa: E402
 import modelbench  # noqa: E402
-import noise_estimate  # noqa: E402
 import stress  # noqa: E402
 from benchdeck import (CLOCK_PERIOD, LEVELS, MODULATOR_PORTS, ROOT, WARMUP_CYCLES, WINDOW_CYCLES,  # noqa: E402
                        bit_times, deck, setting, simulate, sources, vectors, window_start)
@@ -106,62 +104,18 @@ def run_stress(folder):
     print(f"stress: the worst is {worst.kind} of {worst.path}")
 
 
-BAND_HIGH = 500.0
-BAND_LOW = BAND_HIGH / 10 ** 3.7
-OVERSAMPLING = 64
-OTA_LOAD = "1.5p"
-FEEDBACK_FACTOR = 0.8
-
-
 def run_noise(folder):
-    vdd, vrefp, vrefn, temp = (float(setting(name)) for name in ("VDD", "VREFP", "VREFN", "TEMP"))
     print(f"noise: first OTA and Cs1 at {setting('CORNER')}", flush=True)
-    body = "\n".join([
-        f"vsup vdd 0 {vdd}", f"vrp vrefp 0 {vrefp}", f"vrn vrefn 0 {vrefn}",
-        "xbias vdd 0 ibias1 ibias2 vbref vrefp vrefn vcm vcmo bias",
-        "vid vid 0 0 ac 1", "eip ipa 0 vid 0 0.5", "ein ina 0 vid 0 -0.5",
-        "cip ipa ip 1", "cin ina in 1",
-        "lfp on lp 1G", "vsp ip lp 0.05", "lfn op ln 1G", "vsn in ln 0.05",
-        "xota ip in op on cm ibias1 vdd 0 ota",
-        "ecm cm 0 value={v(vbref) + 10*((v(op)+v(on))/2 - v(vcmo))}",
-        f"cl1 op 0 {OTA_LOAD}", f"cl2 on 0 {OTA_LOAD}",
-        ".nodeset v(op)=0.5 v(on)=0.5 v(ip)=0.55 v(in)=0.55 v(cm)=0.4",
-        "vcs cst 0 dc 0 ac 1", *benchdeck.sampling_capacitor_lines(),
-    ])
-    control = [
-        "op", "print v(op) v(on) v(ip) v(in)",
-        "ac lin 1 1k 1k", "let cs1 = -imag(i(vcs))/(2*pi*1k)", "print cs1",
-        "ac dec 20 10 100meg", "let gain = mag(v(op)-v(on))", "wrdata ota_gain.txt gain",
-        "noise v(op,on) vid dec 20 10k 1meg", "setplot previous", "wrdata white.txt inoise_spectrum",
-        f"noise v(op,on) vid dec 20 {BAND_LOW:.6g} {BAND_HIGH * 1.001:.6g} 1", "setplot previous", "wrdata band.txt inoise_spectrum", "setplot next",
-        "print all",
-    ]
-    log = simulate(folder, "noise", deck("dumsd2 noise estimate", body, control))
-    operating = dict(re.findall(r"(?m)^v\((\w+)\) = (\S+)$", log))
-    print(f"noise: ota outputs {float(operating['op']):.4f} and {float(operating['on']):.4f} V", flush=True)
-    cs1 = float(re.search(r"(?m)^cs1 = (\S+)$", log)[1])
-
-    # estimate the parts
-    gain = np.loadtxt(folder / "ota_gain.txt")
-    unity = noise_estimate.unity_frequency(gain[:, 0], gain[:, 1])
-    band = np.loadtxt(folder / "band.txt")
-    inband = noise_estimate.band_power(band[:, 0], band[:, 1], BAND_LOW, BAND_HIGH)
-    white = np.loadtxt(folder / "white.txt")
-    folded = noise_estimate.folded_white(noise_estimate.white_level(white[:, 1]), FEEDBACK_FACTOR, unity, OVERSAMPLING)
-    ktc = noise_estimate.ktc_power(cs1, temp + 273.15, OVERSAMPLING)
-    total = noise_estimate.rms_total(ktc, inband, folded)
-
-    # share the baseband part among device groups
-    shares = noise_estimate.shares(noise_estimate.group_totals(noise_estimate.device_totals(log, "inoise")))
-
-    print(f"cs1_pf = {cs1 * 1e12:.6g}")
-    print(f"ota_unity_mhz = {unity / 1e6:.6g}")
-    print(f"ktc_uv = {np.sqrt(ktc) * 1e6:.6g}")
-    print(f"ota_baseband_uv = {np.sqrt(inband) * 1e6:.6g}")
-    print(f"ota_white_folded_uv = {np.sqrt(folded) * 1e6:.6g}")
-    for group, share in shares.items():
+    estimate = benchdeck.noise_estimate_run(folder)
+    print(f"noise: ota outputs {estimate['outputs'][0]:.4f} and {estimate['outputs'][1]:.4f} V", flush=True)
+    print(f"cs1_pf = {estimate['cs1'] * 1e12:.6g}")
+    print(f"ota_unity_mhz = {estimate['unity'] / 1e6:.6g}")
+    print(f"ktc_uv = {np.sqrt(estimate['ktc']) * 1e6:.6g}")
+    print(f"ota_baseband_uv = {np.sqrt(estimate['baseband']) * 1e6:.6g}")
+    print(f"ota_white_folded_uv = {np.sqrt(estimate['folded']) * 1e6:.6g}")
+    for group, share in estimate["shares"].items():
         print(f"share_{group}_pct = {share:.4g}")
-    print(f"inband_uv = {total * 1e6:.6g}")
+    print(f"inband_uv = {estimate['total'] * 1e6:.6g}")
     print("noise: an estimate from .noise and sampled kT/C, not a transient measurement")
 
 

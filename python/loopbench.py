@@ -108,10 +108,10 @@ def open_level(name, loads=""):
     if body is None:
         raise SystemExit(f"loopbench: no subcircuit {name} in spice/{name}.sp")
     ports, _, rest = body[1].partition("\n\n")
-    amplifier = "xota xn xp outp outn cmfb ibias vdd vss ota"
-    if amplifier not in rest:
-        raise SystemExit(f"loopbench: spice/{name}.sp has no '{amplifier}' line to open")
-    rest = rest.replace(amplifier, "xota gn gp outp outn cmo ibias vdd vss ota")
+    amplifier = re.search(r"(?m)^xota xn xp outp outn cmfb ibias vdd vss (ota1?)$", rest)
+    if amplifier is None:
+        raise SystemExit(f"loopbench: spice/{name}.sp has no 'xota xn xp outp outn cmfb ibias vdd vss ota' line to open")
+    rest = rest.replace(amplifier[0], f"xota gn gp outp outn cmo ibias vdd vss {amplifier[1]}")
     return f".subckt {name}_open{ports}\n+ gn gp xn xp cmo cmfb\n\n{rest}\n{loads}\n.ends {name}_open\n"
 
 

@@ -11,7 +11,9 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import benchdeck  # noqa: E402
+import commonmode  # noqa: E402
 import model  # noqa: E402
+import noise_estimate  # noqa: E402
 import sndr  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -20,6 +22,7 @@ CYCLES = 65536
 TONE_HZ = 200.0
 AMPLITUDE = 0.5
 SEED = 1
+PEAK_AMPLITUDES = (0.25, 0.5, 0.6, 0.7, 0.8, 0.9)
 OTA_GAINS = {"ota1_gain_db": "gain_ota1_phi2_db", "ota2_gain_db": "gain_ota2_phi2_db"}
 NO_CROSSING = re.compile(r"does not fall through 1 between")
 CORNER_PARAMETERS = ("vdd", "vrefp", "vrefn")
@@ -138,39 +141,42 @@ def wire_estimate(text, source):
     return spice_value(found[1])
 
 
-def input_device(netlist):
-    """The OTA's input device xinp from the netlist, as (model and sizes)."""
-    body = re.search(r"(?ims)^\.subckt ota\b(.*?)^\.ends", netlist)
+def input_device(netlist, cell):
+    """An OTA cell's input device xinp from the netlist, as (model and sizes)."""
+    body = re.search(rf"(?ims)^\.subckt {cell}\s(.*?)^\.ends", netlist)
     if not body:
-        raise SystemExit("modelbench: no .subckt ota in the netlist")
+        raise SystemExit(f"modelbench: no .subckt {cell} in the netlist")
     found = re.search(r"(?m)^xinp\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_nmos\b[^$\n]*)", body[1])
     if not found:
-        raise SystemExit("modelbench: no input device xinp (sg13_lv_nmos) in the ota cell")
+        raise SystemExit(f"modelbench: no input device xinp (sg13_lv_nmos) in the {cell} cell")
     return found[1].strip()
 
 
 def capacitances(folder):
-    """Cs1, Ci1, Ci2 (one side) and the gate capacitance of one OTA input device, by a short .ac."""
+    """Cs1, Ci1, Ci2 (one side) and the gate capacitance of each OTA's input device, by a short .ac."""
     print(f"modelbench: capacitor .ac at {benchdeck.setting('CORNER')}", flush=True)
-    device = input_device(pathlib.Path(benchdeck.setting("NETLIST")).read_text())
+    netlist = pathlib.Path(benchdeck.setting("NETLIST")).read_text()
+    first, second = input_device(netlist, "ota1"), input_device(netlist, "ota")
 
     # Hold the input device near its operating point: gate at VCM, source at the tail, drain at the mirror.
     body = "\n".join([
         "vcs cst 0 dc 0 ac 1", *benchdeck.sampling_capacitor_lines(),
         "vci1 ci1 0 dc 0 ac 1", *unit_lines("spice/integrator1.sp", r"xcip\d+", "ci1"),
         "vci2 ci2 0 dc 0 ac 1", *unit_lines("spice/integrator2.sp", r"xcip\d+", "ci2"),
-        "vgate gin 0 dc 0.55 ac 1", "vtail gtail 0 dc 0.25", "vmirror gmirror 0 dc {vdd-0.45}",
-        f"xgate gmirror gin gtail 0 {device}",
+        "vgate1 gin1 0 dc 0.55 ac 1", "vgate2 gin2 0 dc 0.55 ac 1", "vtail gtail 0 dc 0.25",
+        "vmirror gmirror 0 dc {vdd-0.45}",
+        f"xgate1 gmirror gin1 gtail 0 {first}", f"xgate2 gmirror gin2 gtail 0 {second}",
     ])
+    names = ("cs", "ci1", "ci2", "gate1", "gate2")
     control = ["ac lin 1 1k 1k",
-               *(f"let {name} = -imag(i(v{name}))/(2*pi*1k)" for name in ("cs", "ci1", "ci2", "gate")),
-               *(f"print {name}" for name in ("cs", "ci1", "ci2", "gate"))]
+               *(f"let {name} = -imag(i(v{name}))/(2*pi*1k)" for name in names),
+               *(f"print {name}" for name in names)]
     text = "\n".join([
         "* dumsd2 model bench, capacitors", f'.include "{benchdeck.setting("HEADER")}"',
         f'.include "{benchdeck.setting("NETLIST")}"', body,
         ".control", "set num_threads=1", *control, ".endc", ".end", ""])
     log = benchdeck.simulate(folder, "capacitors", text)
-    values = {name: figure(log, name, "the capacitor .ac") for name in ("cs", "ci1", "ci2", "gate")}
+    values = {name: figure(log, name, "the capacitor .ac") for name in names}
     for name, value in values.items():
         if value <= 0:
             raise SystemExit(f"modelbench: the capacitor .ac gave {name} = {value} F")
@@ -201,14 +207,61 @@ def block_parameters(folder):
     # The drawn first integrator carries no wire estimate; the ota bench's extracted loads stand in.
     wire1 = wire_estimate(benchdeck.FIRST_INTEGRATOR_LOADS, "the ota bench's first-integrator loads")
     wire2 = wire_estimate((ROOT / "spice/integrator2.sp").read_text(), "spice/integrator2.sp")
-    parasitic1 = (capacitors["gate"] + wire1) / capacitors["ci1"]
-    parasitic2 = (capacitors["gate"] + wire2) / capacitors["ci2"]
+    parasitic1 = (capacitors["gate1"] + wire1) / capacitors["ci1"]
+    parasitic2 = (capacitors["gate2"] + wire2) / capacitors["ci2"]
     parameters = {"gain1_db": gains["ota1_gain_db"], "gain2_db": gains["ota2_gain_db"], "ktc_uv": ktc * 1e6,
                   "offset_mv": trip, "parasitic1": parasitic1, "parasitic2": parasitic2}
     figures = {**gains, "cs1_pf": capacitors["cs"] * 1e12, "ci1_pf": capacitors["ci1"] * 1e12,
-               "ci2_pf": capacitors["ci2"] * 1e12, "gate_pf": capacitors["gate"] * 1e12,
+               "ci2_pf": capacitors["ci2"] * 1e12, "gate1_pf": capacitors["gate1"] * 1e12,
+               "gate2_pf": capacitors["gate2"] * 1e12,
                "ktc_sample_uv": ktc * 1e6, "offset_mv": trip, "parasitic1": parasitic1, "parasitic2": parasitic2}
     return parameters, figures
+
+
+def ota_noise(folder):
+    """OTA1's in-band noise from the noise estimate of this corner, as rms per sample in V.
+
+    The estimate's kT/C part is left out, since the model draws kT/C on its own.
+    """
+    print(f"modelbench: noise estimate (.noise) at {benchdeck.setting('CORNER')}", flush=True)
+    run = pathlib.Path(folder) / "noise"
+    run.mkdir(parents=True, exist_ok=True)
+
+    # An OTA without gain still gets a noise term and an SNDR, so that the sndr row fails on its
+    # gain. Its unity-gain frequency is then bounded by the first frequency of the sweep.
+    estimate = benchdeck.noise_estimate_run(run, bounded_unity=True)
+    if estimate["unity_bounded"]:
+        print(f"modelbench: OTA1's gain is below 1 from {estimate['unity']:g} Hz on, so its folded noise is "
+              f"taken with that frequency as the bound of its unity-gain frequency", flush=True)
+    inband = noise_estimate.rms_total(estimate["baseband"], estimate["folded"]) ** 2
+    return noise_estimate.white_sample(inband, benchdeck.OVERSAMPLING), inband
+
+
+def commonmode_gain(folder):
+    """OTA1's lowest DC gain over the input common modes of the first integrator's common-mode deck."""
+    print(f"modelbench: input common-mode deck at {benchdeck.setting('CORNER')}", flush=True)
+    run = pathlib.Path(folder) / "commonmode"
+    run.mkdir(parents=True, exist_ok=True)
+    benchdeck.simulate(run, "commonmode",
+                       bench_deck("benches/integrator1_cm.sp", "dumsd2 model bench, input common mode"))
+    found, unreadable = commonmode.record_figures(run)
+    missing = [*unreadable, *(level for level, values in found.items() if "gain_db" not in values)]
+    if missing:
+        raise SystemExit(f"modelbench: the common-mode deck gave no gain at {', '.join(sorted(missing))} V")
+    for level, values in found.items():
+        print(f"{commonmode.figure_tag(level)}_gain_db = {values['gain_db']:.6g}")
+    return commonmode.worst_gain({level: values["gain_db"] for level, values in found.items()})
+
+
+def sweep(folder, frequency, parameters):
+    """SNDR of the model at each amplitude of PEAK_AMPLITUDES, same seed and cycles."""
+    ratios = []
+    for amplitude in PEAK_AMPLITUDES:
+        bits = model.run(folder / f"amplitude_{amplitude:g}", CYCLES, amplitude=amplitude, frequency=frequency,
+                         seed=SEED, **parameters)
+        ratios.append(sndr.sndr_db(bits, frequency))
+        print(f"modelbench: {20 * math.log10(amplitude):.2f} dBFS gives {ratios[-1]:.2f} dB", flush=True)
+    return sndr.peak(PEAK_AMPLITUDES, ratios)
 
 
 def coefficients(folder):
@@ -219,11 +272,35 @@ def coefficients(folder):
 
 
 def main():
+    modes = ("", "commonmode")
+    mode = sys.argv[1] if len(sys.argv) == 2 else ""
+    if len(sys.argv) > 2 or mode not in modes:
+        raise SystemExit("usage: modelbench.py [commonmode]")
     folder = pathlib.Path(benchdeck.setting("DIR"))
     corner = benchdeck.setting("CORNER")
     parameters, figures = block_parameters(folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # take OTA1's lowest gain over the input common modes in place of the ota bench's
+    if mode == "commonmode":
+        level, gain = commonmode_gain(folder)
+        parameters["gain1_db"] = gain
+        print(f"modelbench: OTA1 gain {gain:.2f} dB at an input common mode of {level} V goes into the model",
+              flush=True)
+        print(f"gain1_commonmode_db = {gain:.6g}")
+        print(f"gain1_commonmode_level_v = {level}")
+
+    # add OTA1's noise from the noise estimate
+    try:
+        ota_uv, inband = ota_noise(folder)
+    except ValueError as error:
+        raise SystemExit(f"modelbench: noise estimate: {error}") from None
+    parameters["ota_uv"] = ota_uv * 1e6
+    print("modelbench: OTA1 noise is an estimate from .noise (in-band flicker and thermal, folded white), "
+          "drawn as white noise a sample", flush=True)
+    print(f"ota_noise_inband_uv = {math.sqrt(inband) * 1e6:.6g}")
+    print(f"ota_noise_sample_uv = {ota_uv * 1e6:.6g}")
 
     # run the model with this corner's parameters
     frequency = sndr.coherent_frequency(TONE_HZ, CYCLES)
@@ -238,6 +315,14 @@ def main():
         print(f"{name} = {value:.9g}")
     print(f"frequency_hz = {frequency:.6g}")
     print(f"sndr_db = {ratio:.4f}")
+
+    # sweep the amplitude for the peak
+    try:
+        best, peak_ratio = sweep(folder, frequency, parameters)
+    except (model.ModelError, ValueError) as error:
+        raise SystemExit(f"modelbench: {error}") from None
+    print(f"peak_sndr_db = {peak_ratio:.4f}")
+    print(f"peak_amplitude_dbfs = {20 * math.log10(best):.2f}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -76,8 +76,12 @@ def folded_white(level, feedback_factor, unity, oversampling):
     return level * np.pi / 2 * feedback_factor * unity / oversampling
 
 
-def unity_frequency(freq, gain):
-    """Return the frequency where the open-loop gain magnitude first falls below 1, interpolated in log-log."""
+def unity_frequency(freq, gain, bounded=False):
+    """Return the frequency where the open-loop gain magnitude first falls below 1, interpolated in log-log.
+
+    A gain already below 1 at the first frequency fails, or with bounded returns that frequency,
+    which is then an upper bound of the unity-gain frequency.
+    """
     freq, gain = _table(freq, gain, "gain")
     if np.any(gain <= 0):
         raise ValueError("the gain table must hold magnitudes above zero")
@@ -85,6 +89,8 @@ def unity_frequency(freq, gain):
     if below.size == 0:
         raise ValueError(f"the gain never falls below 1 between {freq[0]:g} and {freq[-1]:g} Hz")
     if below[0] == 0:
+        if bounded:
+            return float(freq[0])
         raise ValueError(f"the gain is already below 1 at {freq[0]:g} Hz")
 
     # interpolate between the last point above 1 and the first below
@@ -137,3 +143,16 @@ def rms_total(*powers):
         if not np.isfinite(power) or power < 0:
             raise ValueError(f"noise power {power} is not a power")
     return float(np.sqrt(sum(powers)))
+
+
+def white_sample(power, oversampling):
+    """Return the rms per sample in V of white noise that puts power (V^2) into the band.
+
+    White noise of variance sigma^2 a sample spreads evenly up to fs/2, so the band of
+    fs/(2 OSR) takes sigma^2/OSR of it.
+    """
+    power = float(power)
+    if not np.isfinite(power) or power < 0:
+        raise ValueError(f"noise power {power} is not a power")
+    oversampling = _positive(oversampling, "oversampling ratio")
+    return float(np.sqrt(power * oversampling))

@@ -66,3 +66,17 @@ def sndr_db(values, frequency_hz, clock_hz=CLOCK_HZ, band_hz=BAND_HZ):
     if noise_power <= 0:
         raise ValueError("no noise power in the band; the record is not a bitstream or a noisy signal")
     return float(10 * np.log10(signal_power / noise_power))
+
+
+def peak(amplitudes, ratios):
+    """Return (amplitude, SNDR) of the highest SNDR of a sweep; the first of equal ones wins."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.size == 0 or ratios.shape != amplitudes.shape:
+        raise ValueError(f"{amplitudes.size} amplitudes and {ratios.size} SNDR figures do not pair up")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(ratios))):
+        raise ValueError("the sweep contains nan or inf")
+    if np.any(amplitudes <= 0):
+        raise ValueError("every amplitude of the sweep must be positive")
+    best = int(np.argmax(ratios))
+    return float(amplitudes[best]), float(ratios[best])

@@ -62,6 +62,17 @@ PAGES = {
             "specification's 0.02 of full scale, and the model is compared with each run. doc/dcsweep.csv "
             "holds the same runs for the datasheet plot."),
     },
+    "commonmode": {
+        "title": "Model SNDR over the input common mode",
+        "target": "make commonmode",
+        "text": (
+            "The model bench runs with OTA1 at its lowest DC gain over input common modes of 0.30, 0.32, "
+            "0.55, 0.78 and 0.80 V in place of the ota bench's gain at 0.55 V. The gains come from the "
+            "first integrator's common-mode deck (benches/integrator1_cm.sp) on the extracted integrator1 "
+            "at the same corner, and every other block parameter, OTA1's noise estimate from .noise "
+            "included, is the model bench's own. The SNDR is held to the specification's 56 dB and the "
+            "gain to the 40 dB of the ota_gain row."),
+    },
 }
 DCSWEEP_COLUMNS = ["corner", "input_fs", "density", "error_fs", "v1_start_v", "cpu_s"]
 DCSWEEP_ROWS = {"density": "bit_density", "error_fs": "density_error", "v1_start_v": "v1_start"}

@@ -63,6 +63,6 @@ xcin15 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
 xcin16 xn outn cap_cmim w=12.85u l=12.85u $ unit of Ci1
 
 * amplifier and common-mode loop
-xota xn xp outp outn cmfb ibias vdd vss ota
+xota xn xp outp outn cmfb ibias vdd vss ota1
 xcm outp outn cmfb vcmo vbref gb1 gcmo gb2 ph1d ph1d_b boost1 vdd vss cmfb
 .ends integrator1

@@ -1,10 +1,10 @@
-* Current-mirror OTA
+* Second OTA
 .subckt ota inp inn outp outn cmfb ibias vdd vss
-* ibias is a current into the cell, one sixth of the tail current (0.25 uA for OTA1, 0.17 uA for OTA2)
+* ibias is a current into the cell, 0.17 uA, one sixth of the tail current
 
 * tail
 xbd ibias ibias vss vss sg13_lv_nmos w=1u l=4u $ reference diode, one unit of the tail mirror
-xtail tail ibias vss vss sg13_lv_nmos w=6u l=4u ng=6 $ six units, 1.5 uA for OTA1 and 1 uA for OTA2
+xtail tail ibias vss vss sg13_lv_nmos w=6u l=4u ng=6 $ six units, 1 uA
 
 * input pair
 xinp dp inp tail vss sg13_lv_nmos w=10u l=10u ng=2 $ 100 um2 for flicker, W/L 1 keeps the tail near 0.3 V at slow_cold

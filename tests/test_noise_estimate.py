@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from noise_estimate import (band_power, device_totals, folded_white, group_totals, ktc_power, rms_total, shares,
-                            unity_frequency, white_level)
+                            unity_frequency, white_level, white_sample)
 
+BOLTZMANN_FOR_TEST = 1.380649e-23
 LOG = pathlib.Path(__file__).resolve().parent / "cases" / "noise_print_all.txt"
 BAND = np.geomspace(0.1, 500, 75)
 DEVICE = re.compile(r"n\.\w+\.\w+\.(nsg13_lv_[np]mos|nr1)")
@@ -177,3 +178,32 @@ def test_rms_total():
         rms_total(1e-10, -2e-10)
     with pytest.raises(ValueError, match="no noise powers"):
         rms_total()
+
+
+def test_white_sample_matches_ktc_convention():
+    # 4kT/C a sample puts 4kT/(C OSR) into the band, so the two must agree
+    per_sample = np.sqrt(4 * BOLTZMANN_FOR_TEST * 300 / 1e-12)
+    assert white_sample(ktc_power(1e-12, 300, 64), 64) == pytest.approx(per_sample, rel=1e-12)
+    assert white_sample(25e-6 ** 2, 64) == pytest.approx(200e-6, rel=1e-12)
+    assert white_sample(0.0, 64) == 0.0
+
+
+def test_white_sample_refuses_bad_values():
+    for power, oversampling in ((-1e-12, 64), (float("nan"), 64), (1e-12, 0), (1e-12, float("inf"))):
+        with pytest.raises(ValueError):
+            white_sample(power, oversampling)
+
+
+def test_unity_frequency_bounded_only_when_asked():
+    freq = np.geomspace(10, 1e8, 141)
+    low = 0.5 / np.sqrt(1 + (freq / 1e3) ** 2)
+    assert unity_frequency(freq, low, bounded=True) == pytest.approx(10.0)
+    with pytest.raises(ValueError, match="already below 1"):
+        unity_frequency(freq, low)
+
+    # a healthy single pole is not affected, and a gain that never falls is refused either way
+    healthy = 1e3 / np.sqrt(1 + (freq / 1e3) ** 2)
+    assert unity_frequency(freq, healthy, bounded=True) == pytest.approx(unity_frequency(freq, healthy))
+    assert unity_frequency(freq, healthy) == pytest.approx(1e6, rel=0.01)
+    with pytest.raises(ValueError, match="never falls"):
+        unity_frequency(freq, np.full(freq.size, 10.0), bounded=True)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from sndr import bins, coherent_frequency, sndr_db
+from sndr import bins, coherent_frequency, peak, sndr_db
 
 FS = 64e3
 SAMPLES = 65536
@@ -85,3 +85,17 @@ def test_garbled_input_refused():
         sndr_db(values, 200.0)
     with pytest.raises(ValueError, match="no signal power"):
         sndr_db(np.zeros(SAMPLES), frequency)
+
+
+def test_peak_in_either_order():
+    assert peak([0.5, 0.7, 0.9], [69.0, 72.5, 60.0]) == (0.7, 72.5)
+    assert peak([0.9, 0.7, 0.5], [60.0, 72.5, 69.0]) == (0.7, 72.5)
+    assert peak([0.5, 0.9], [72.0, 71.0]) == (0.5, 72.0)
+    assert peak([0.9, 0.5], [71.0, 72.0]) == (0.5, 72.0)
+
+
+def test_peak_refuses_unpaired_or_garbled_sweeps():
+    for amplitudes, ratios in (([], []), ([0.5, 0.7], [69.0]), ([0.5, 0.7], [69.0, float("nan")]),
+                               ([0.0, 0.7], [69.0, 70.0])):
+        with pytest.raises(ValueError):
+            peak(amplitudes, ratios)

@@ -148,7 +148,7 @@ def test_repeated_subcircuit_body_is_not_parsed():
 def test_modulator_with_repeated_cells():
     spice = pathlib.Path(__file__).resolve().parent.parent / "spice"
     cells = [(spice / f"{name}.sp").read_text() for name in
-             ("bootswitch", "gatedrive", "clockgen", "ota", "cmfb", "bias", "comparator", "srlatch")]
+             ("bootswitch", "gatedrive", "clockgen", "ota", "ota1", "cmfb", "bias", "comparator", "srlatch")]
     levels = [(spice / f"{name}.sp").read_text() for name in ("gatelines", "integrator1", "integrator2", "modulator")]
     top = "xmod vinp vinn vrefp vrefn clk dout vdd 0 modulator"
     once = flatten("\n".join(cells + levels), top)
