@@ -318,9 +318,9 @@ Blocks
    * - clockgen
      - 68
      - logic at L = 1 um, line drivers at L = 0.5 um, bottom-plate delay about 8 ns, non-overlap about 15 ns, one doubler a phase
-   * - ota
+   * - ota1, ota
      - 12
-     - current-mirror OTA, 10/10 um NMOS pair, self-cascoded sinks on the cmfb gate; 3 uA (OTA1), 2 uA (OTA2)
+     - first and second OTA: current-mirror OTA, 10/10 um NMOS pair, 8/4 um PMOS loads and sources, self-cascoded sinks on the cmfb gate; 3 uA (ota1), 2 uA (ota)
    * - cmfb
      - 28
      - Cc = Cs_cm = 300 fF, bootswitches on the outputs that open on phase 1d, after the summing plate is sampled; shared fixed-level gate lines elsewhere
@@ -348,8 +348,82 @@ Noise
 
 The ``input_noise`` figure is an estimate from ``.noise`` of the first OTA and the sampled kT/C
 noise of Cs1. ngspice has no periodic noise analysis and its devices are silent in a transient, so
-the noise of the clocked circuit itself is not simulated. The PMOS loads and sources of the OTA
-carry about 80 % of its in-band noise.
+the noise of the clocked circuit itself is not simulated. The figures below come from the noise
+bench (``signoff sim signoff/dumsd2.toml noise``, OTA1 and bias schematics, the present OTA1), in
+band from 0.1 to 500 Hz and referred to the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - typical
+     - slow_cold
+     - fast_hot
+   * - kT/C of Cs1, 4kT/(Cs1 OSR)
+     - 16.1 uV
+     - 14.7 uV
+     - 18.1 uV
+   * - OTA1 in band (flicker and thermal)
+     - 23.2 uV
+     - 22.7 uV
+     - 24.7 uV
+   * - OTA1 white noise folded from the closed-loop bandwidth
+     - 15.4 uV
+     - 14.5 uV
+     - 16.8 uV
+   * - total
+     - 32.1 uV
+     - 30.7 uV
+     - 34.9 uV
+
+The stretch row of 30 uV is missed. The PMOS loads and sources carry 81 % of OTA1's in-band
+noise at fast_hot, the sinks 12 % and the input pair 7 %. An OTA1 sized for the row gave 25.7 uV
+at fast_hot but cost psrr at slow_cold, and was withdrawn (design notes).
+
+Input common-mode range
+-----------------------
+
+Cs1 samples the input against VCM, so OTA1's summing nodes settle near 1.10 V less the input
+common mode. The commonmode bench of the first integrator (``signoff/integrator1.toml``,
+extracted integrator1, clocked by the clock generator and the gate lines, loaded by the second
+integrator's input network, 10 mV differential input) measures OTA1's gain and the charge offset
+at five input common modes. The figures below come from ``signoff sim signoff/integrator1.toml
+commonmode`` at each corner on the present circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input common mode
+     - summing nodes
+     - OTA1 gain, typical / slow_cold / fast_hot
+     - charge offset, worst corner
+   * - 0.30 V
+     - 0.78 V
+     - 47.4 dB / 19.8 dB / 49.4 dB
+     - 0.017 FS (slow_cold)
+   * - 0.32 V
+     - 0.77 V
+     - 48.2 dB / 32.8 dB / 49.4 dB
+     - 0.0060 FS (slow_cold)
+   * - 0.55 V
+     - 0.55 V
+     - 49.4 / 48.4 / 49.6 dB
+     - 0.0008 FS (slow_cold)
+   * - 0.78 V
+     - 0.33 V
+     - 49.8 / 49.0 / 49.9 dB
+     - 0.0007 FS (fast_hot)
+   * - 0.80 V
+     - 0.31 V
+     - 49.9 / 49.2 / 49.9 dB
+     - 0.0007 FS (fast_hot)
+
+The input common-mode range that meets the 40 dB gain and the 0.02 FS offset at every corner is
+therefore 0.55 to 0.80 V, and 0.30 to 0.80 V at typical and fast_hot. At slow_cold (0.9 V, 0 C)
+OTA1's input pair leaves saturation as the summing nodes pass about 0.76 V, so its gain falls to
+32.8 dB at an input common mode of 0.32 V and 19.8 dB at 0.30 V. Keep the input common mode at
+0.55 V or above when the supply can fall to 0.9 V. Levels between 0.32 and 0.55 V are not
+measured. The design review (DR16) lists what was tried.
 
 Model and decimator
 -------------------

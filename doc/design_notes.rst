@@ -166,11 +166,11 @@ Input noise of 34.9 uV at fast_hot
    The first cut shared one OTA cell between both integrators, and the noise bench put 81 % of
    OTA1's in-band noise in the PMOS loads and sources (32 um2 at W/L 2, so gm_p/gm_n near 0.8).
    Larger or longer PMOS devices lower that noise, but their gate capacitance pulls the mirror
-   pole down onto the 1.7 MHz unity gain, and a tail of 3 uA raised both together. OTA1 is now a
-   cell of its own (``ota1``) with the same current. The pair is 196 um2, the loads and sources
-   are 63 um2 at W/L 0.78, the sink bottom devices 45 um2 at the replica's W/L, and 1 pF a side
-   of cap_cmim on the outputs brings the unity gain to 1.0 MHz, where the loop still settles to
-   well under 0.1 % in a phase. The power is unchanged. The steps are below, each from the noise
+   pole down onto the 1.7 MHz unity gain, and a tail of 3 uA raised both together. OTA1 was made
+   a cell of its own (``ota1``) with the same current. The pair went to 196 um2, the loads and
+   sources to 63 um2 at W/L 0.78, the sink bottom devices to 45 um2 at the replica's W/L, and
+   1 pF a side of cap_cmim on the outputs brought the unity gain to 1.0 MHz, where the loop still
+   settles to well under 0.1 % in a phase. The power was unchanged. The steps are below, each from the noise
    bench at fast_hot and the ota bench at fast_hot and slow_cold (``signoff sim
    signoff/dumsd2.toml noise|ota``, OTA schematic in the extracted first integrator's wiring).
    The noise is an estimate from .noise and kT/C, of which kT/C is 18.1 uV at fast_hot.
@@ -210,7 +210,7 @@ Input noise of 34.9 uV at fast_hot
         - 27.0 uV
         - 66.6 deg
         - 47.5 dB
-      * - loads 7/9 um, pair 196 um2, sink bottom 3/15 um, 1 pF load a side (built)
+      * - loads 7/9 um, pair 196 um2, sink bottom 3/15 um, 1 pF load a side (drawn, then withdrawn)
         - 25.6 uV
         - 65.5 deg
         - 47.8 dB
@@ -218,6 +218,16 @@ Input noise of 34.9 uV at fast_hot
    A sink bottom device at 4/20 um left the replica's W/L but not its length, and moved OTA1's
    output common mode by 22 mV at slow_cold, which cost 3 dB of gain. At 3/15 um the shift is
    13 mV and the gain 47.8 dB.
+
+   The last cell was drawn (527 x 142 um, DRC and LVS clean) and run whole in the CI run of
+   commit 2dfee76. Its noise was 25.7 / 23.3 / 21.9 uV at fast_hot / typical / slow_cold, but
+   psrr fell to 48.2 dB at slow_cold sample 8 against the 50 dB row (the worst of the 24 samples
+   was 53.1 dB in the CI run of commit 1314e8a), and two transients stopped during the supply ramp with 'Timestep too
+   small' at node vdd (density at fast_hot, +0.4 of full scale, at 5.37 us, and the clock bench at
+   typical at 16.8 us). A rerun of the same density deck to 12 us ran through, so the stop moves
+   with the time steps, like the power-up stops of the clock generator. The cause of the psrr
+   loss was not traced. OTA1 went back to the first cut's sizes, and input_noise stands in
+   ``signoff/pending`` with 25.7 uV as its best figure.
 
 Comparator and SR latch
 -----------------------

@@ -162,17 +162,18 @@ extracted layouts.
        top of that range at slow_cold. An input at a common mode of 0.30 V puts the summing nodes
        at 0.775 V there, and no document stated the range.
      - Measured and not mended at slow_cold. The first integrator's commonmode bench (extracted)
-       meets the gain and offset rows at 0.55, 0.78 and 0.80 V at every corner and at 0.30 and
-       0.32 V at typical and fast_hot (40.6 dB at 0.30 V at typical). At slow_cold OTA1 stops
-       integrating at 0.30 V and gives -2.5 dB at 0.32 V. Three OTA1 designs were run at
-       slow_cold: the first cut (19.8 and 32.8 dB), the noise-sized cell that is built (no gain,
-       -2.5 dB), and a headroom variant with the pair at W/L 0.25 and the loads at W/L 2.8
-       (28.4 and 37.1 dB, drawn and extracted), which gives 37.6 uV of input noise at fast_hot
-       and is not built. Moving the top-plate level of Cs1 down frees the top of the range but
-       lowers the summing nodes at 0.80 V, where the summing switch xs4p already sees 1.21 V of
-       gate-source voltage at fast_hot (transient of the commonmode deck), so it was not taken. The
-       common-mode-insensitive input of the architecture (a separate DAC capacitor) doubles the
-       sampled kT/C and would put input_noise above 31 uV at fast_hot (estimate). The rows stand in
+       meets the gain and offset rows at 0.55, 0.78 and 0.80 V at every corner, the offset row at
+       every level and corner, and the gain row at 0.30 and 0.32 V at typical and fast_hot. At
+       slow_cold OTA1 gives 19.8 dB at 0.30 V and 32.8 dB at 0.32 V. Three OTA1 designs were run
+       at slow_cold: the first cut that is built (19.8 and 32.8 dB), a noise-sized cell drawn in
+       commit 2dfee76 and withdrawn (no gain and -2.5 dB), and a headroom variant with the pair
+       at W/L 0.25 and the loads at W/L 2.8 (28.4 and 37.1 dB, drawn and extracted), which gives
+       37.6 uV of input noise at fast_hot and is not built. Moving the top-plate level of Cs1 down
+       frees the top of the range but lowers the summing nodes at 0.80 V, where the summing
+       switch xs4p already sees 1.21 V of gate-source voltage at fast_hot (transient of the
+       commonmode deck), so it was not taken. The common-mode-insensitive input of the
+       architecture (a separate DAC capacitor) doubles the sampled kT/C and would put input_noise
+       above 31 uV at fast_hot even with the noise-sized OTA1 (estimate). The gain rows stand in
        ``signoff/pending`` and the datasheet states the measured range.
      - ``commonmode`` bench of ``signoff/integrator1.toml`` at 0.30, 0.32, 0.55, 0.78 and 0.80 V
        at every corner (gain and charge offset rows); ``sweeps/commonmode.toml`` runs the model

@@ -47,21 +47,20 @@ SWITCHES = [
 TAIL = [("xtail", "nmos", "1u", "4u", "tail", "vss", "ibias")] * 3 + \
     [("xbd", "nmos", "1u", "4u", "ibias", "vss", "ibias")] + \
     [("xtail", "nmos", "1u", "4u", "vss", "tail", "ibias")] * 3
-PAIR_P = ("xinp", "nmos", "3.5u", "14u", "odp", "tail", "xn")
-PAIR_N = ("xinn", "nmos", "3.5u", "14u", "odn", "tail", "xp")
-PAIR = [PAIR_P, PAIR_N, PAIR_P, PAIR_N, ("ptap1", "vss"), PAIR_N, PAIR_P, PAIR_N, PAIR_P]
+PAIR_P = ("xinp", "nmos", "5u", "10u", "odp", "tail", "xn")
+PAIR_N = ("xinn", "nmos", "5u", "10u", "odn", "tail", "xp")
+PAIR = [PAIR_P, PAIR_N, ("ptap1", "vss"), PAIR_N, PAIR_P]
 SINK_P = ("xcsp", "nmos", "4u", "2u", "outp", "omp", "cmfb")
 SINK_N = ("xcsn", "nmos", "4u", "2u", "outn", "omn", "cmfb")
-BOTTOM_P = ("xskp", "nmos", "1.5u", "15u", "omp", "vss", "cmfb")
-BOTTOM_N = ("xskn", "nmos", "1.5u", "15u", "omn", "vss", "cmfb")
+BOTTOM_P = ("xskp", "nmos", "1u", "10u", "omp", "vss", "cmfb")
+BOTTOM_N = ("xskn", "nmos", "1u", "10u", "omn", "vss", "cmfb")
 SINKS = [SINK_P, SINK_N, SINK_N, SINK_P, ("ptap1", "vss"), BOTTOM_P, BOTTOM_N, ("ptap1", "vss"), BOTTOM_N, BOTTOM_P,
          ("ptap1", "vss"), SINK_P, SINK_N, SINK_N, SINK_P]
-LOAD = {"A": ("xldp", "pmos", "3.5u", "9u", "odp", "vdd", "odp"), "B": ("xsrp", "pmos", "3.5u", "9u", "outp", "vdd", "odp"),
-        "C": ("xldn", "pmos", "3.5u", "9u", "odn", "vdd", "odn"), "D": ("xsrn", "pmos", "3.5u", "9u", "outn", "vdd", "odn")}
+LOAD = {"A": ("xldp", "pmos", "4u", "4u", "odp", "vdd", "odp"), "B": ("xsrp", "pmos", "4u", "4u", "outp", "vdd", "odp"),
+        "C": ("xldn", "pmos", "4u", "4u", "odn", "vdd", "odn"), "D": ("xsrn", "pmos", "4u", "4u", "outn", "vdd", "odn")}
 # Well ties sit in the well's middle height, inside the buried layer that the rules derive from a wide well.
-# A tie between every two loads keeps each P+ within the 20 um latch-up spacing of a tie.
 WELL_TIE = ("ntap1", "vdd", 2.0)
-LOADS = [entry for pair in ("AB", "CD", "DC", "BA") for entry in [WELL_TIE, LOAD[pair[0]], LOAD[pair[1]]]] + [WELL_TIE]
+LOADS = [WELL_TIE] + [LOAD[letter] for letter in "ABCD"] + [WELL_TIE] + [LOAD[letter] for letter in "DCBA"] + [WELL_TIE]
 REFERENCE_P = [
     ("xrpp", "pmos", "2u", "0.13u", "ap", "vrefp", "dp_b"),
     ("xrnp", "pmos", "2u", "0.13u", "vrefp", "an", "dn_b"),
@@ -259,11 +258,6 @@ def draw_integrator(drawing):
     for top_net, bottom_net in (("cmfb", "outp"), ("bp", "tp"), ("bn", "tn"), ("cmfb", "outn")):
         drawing.cap_down(14.1, x, base, channel, top_net, bottom_net)
         x += 14.1 + 6.0
-
-    # OTA output load, alternating sides
-    for top_net in ("outp", "outn", "outn", "outp", "outp", "outn", "outn", "outp"):
-        drawing.cap_down(UNIT, x, base, channel, top_net, "vss")
-        x += UNIT + 6.0
     channel.draw()
     lower.draw()
 

@@ -86,6 +86,7 @@ that `signoff run` judges, and `python/sweeptable.py` turns its `spec/table.md` 
 | `make powerup` | the whole modulator through 10 us and 1 ms supply ramps with the clock running from the start, at the three corners and four crossings | `doc/powerup.rst` |
 | `make seeds` | psrr on 16 further mismatch seeds at slow_cold and fast_hot | `doc/seeds.rst` |
 | `make crossings` | each block's shortest bench and the whole-modulator sine bench at the four crossings of the specification's ranges | `doc/crossings.rst` |
+| `make commonmode` | the loop model with OTA1's lowest gain over input common modes of 0.30 to 0.80 V (first-integrator common-mode deck) at the three corners | `doc/commonmode.rst` |
 | `make dcsweep` | the whole modulator at DC inputs from -0.8 to +0.8 of full scale and after an overload | `doc/dcsweep.rst`, `doc/dcsweep.csv` |
 
 `make flow` and `make rtl-check` run the decimator alone, and `make plots` and `make layout-plots`
@@ -102,7 +103,7 @@ replaced.
 
 | folder | contents |
 |---|---|
-| spice/ | one cell a file (bootswitch, gatedrive, clockgen, ota, cmfb, bias, comparator, srlatch, integrator1) and the levels gatelines, integrator2 and modulator |
+| spice/ | one cell a file (bootswitch, gatedrive, clockgen, ota1 (first OTA), ota (second OTA), cmfb, bias, comparator, srlatch, integrator1) and the levels gatelines, integrator2 and modulator |
 | layout/ | the klayout.db scripts that draw bootswitch and integrator1 |
 | model/ | the real-number SystemVerilog model of the loop |
 | rtl/, tb/, flow/ | the sinc3 decimator, its Icarus benches and its run through the stock flow |
