@@ -94,7 +94,8 @@ at the corner it is run at, through the corner's header and the cells' netlist.
      - ``benches/comparator.sp`` run whole, ``offset_mv`` (no mismatch sample)
      - 1 mV
    * - c of each integrator (``parasitic1``, ``parasitic2``)
-     - the gate capacitance of one OTA input device (``xinp`` of the ota cell) from the same .ac,
+     - the gate capacitance of the OTA's input device (``xinp`` of ota1 for c1, of ota for c2)
+       from the same .ac,
        held at VCM with its source at 0.25 V and drain at VDD - 0.45 V, plus the summing-node
        wire load, over Ci1 and Ci2 from the same .ac. The wire load is the ota bench's extracted
        load of the drawn first integrator (220 fF) and the estimate of ``spice/integrator2.sp``
@@ -236,40 +237,39 @@ prints no gain or offset, so those rows stand as not measured. The figures below
      - slow_cold
      - fast_hot
    * - 0.30
-     - 0.781, 40.59, 0.0034
-     - 0.775, none, none (v1 no longer takes the reference step)
-     - 0.779, 50.33, 0.0005
+     - 0.785, 47.40, 0.0016
+     - 0.784, 19.84, 0.0170
+     - 0.783, 49.36, 0.0004
    * - 0.32
-     - 0.763, 43.60, 0.0025
-     - 0.759, -2.50, none (v1 steps 0.050 V in place of 0.125 V)
-     - 0.761, 50.90, 0.0005
+     - 0.766, 48.23, 0.0014
+     - 0.766, 32.80, 0.0060
+     - 0.764, 49.38, 0.0004
    * - 0.55
-     - 0.549, 50.78, 0.0007
-     - 0.548, 49.09, 0.0008
-     - 0.547, 51.54, 0.0001
+     - 0.550, 49.41, 0.0008
+     - 0.549, 48.43, 0.0008
+     - 0.549, 49.61, 0.0001
    * - 0.78
-     - 0.332, 51.00, 0.0001
-     - 0.330, 49.41, 0.0003
-     - 0.333, 51.73, 0.0007
+     - 0.333, 49.78, 0.0002
+     - 0.331, 48.98, 0.0003
+     - 0.334, 49.88, 0.0007
    * - 0.80
-     - 0.313, 51.05, 0.0001
-     - 0.311, 49.49, 0.0003
-     - 0.314, 51.77, 0.0007
-   * - CPU time of the bench (s)
-     - 324
-     - 323
-     - 324
+     - 0.314, 49.87, 0.0002
+     - 0.312, 49.19, 0.0003
+     - 0.315, 49.93, 0.0007
+   * - elapsed time of the bench's ngspice run (s)
+     - 270
+     - 269
+     - 264
 
-At slow_cold the integrator does not work at input common modes of 0.30 and 0.32 V, where the
-summing nodes sit near 0.76 to 0.78 V, so the gain and offset rows of those levels are missed
-there. At 0.30 and 0.32 V the summing level still rises by 20 to 29 mV over the window, so the
-gain printed there is slightly higher than at the settled level. This matters at typical, where
-0.30 V meets the 40 dB row by 0.6 dB only.
+At slow_cold the gain falls as the summing nodes pass about 0.76 V, so the gain rows of 0.30 and
+0.32 V are missed there. At those levels the summing level still rises by 13 to 18 mV over the
+window, so the gain printed there is slightly higher than at the settled level.
 
 ``make commonmode`` (``sweeps/commonmode.toml``) runs the model bench with OTA1 at its lowest
 gain of the common-mode deck of the same corner in place of the ota bench's gain, and holds its
-``sndr_db`` to the specification's 56 dB. Run as ``signoff sim sweeps/commonmode.toml model
---corner CORNER`` it gives these model figures:
+``sndr_db`` to the specification's 56 dB. It has not been run on the present OTA1. The figures
+below were taken with the noise-sized OTA1 of commit 2dfee76, which was withdrawn (design notes),
+by ``signoff sim sweeps/commonmode.toml model --corner CORNER``:
 
 .. list-table::
    :header-rows: 1
@@ -301,8 +301,9 @@ Planted fault
 ``tests/faults/ota_tail_gate.patch`` ties the gate of the first OTA's tail device (``xtail`` of
 ``spice/ota1.sp``) to vdd in place of the bias mirror node, so the tail no longer copies the bias
 current. The model turns OTA1's lost gain into a missed sndr at every corner. With the patch
-applied to a copy, ``signoff sim signoff/dumsd2.toml model --corner CORNER`` gives the figures
-below (bootswitch and first integrator extracted, other cells as schematics, model run). OTA1's
+applied to a copy, ``signoff sim signoff/dumsd2.toml model --corner CORNER`` gave the figures
+below with the noise-sized OTA1 of commit 2dfee76, which was withdrawn (the CI run of that commit
+caught the fault on sndr as well) (bootswitch and first integrator extracted, other cells as schematics, model run). OTA1's
 gain is then below 1 from 10 Hz on, so its noise estimate takes 10 Hz as the bound of its
 unity-gain frequency.
 
