@@ -73,7 +73,9 @@ The clock must start after the supply has settled. Every bench starts it one clo
 the start of a 10 us supply ramp. ``make powerup`` (clock from the start of 10 us and 1 ms ramps, schematic
 cells, run at commit 1314e8a, whose circuit this is) stopped 9 of its 28 runs during the ramp
 ('Timestep too small' in ngspice), at slow_cold, at slow_mos_fast_passives, at fast_hot_0v9 and
-on the 1 ms ramp at typical; ``doc/powerup.rst`` lists the misses, and the cause was not traced.
+on the 1 ms ramp at typical; ``doc/powerup.rst`` lists the misses. The record of one stopped run
+shows ph1_b held low through the clock generator's power-up latch path (design notes, DR17 of the
+design review); what moves at the stop was not traced, and the path is not mended.
 An SoC simulation that powers this netlist up with its clock already running may stop the same
 way: start the clock after the supply has settled.
 
@@ -81,11 +83,11 @@ Clock timing
 ------------
 
 The clock generator makes two non-overlapping phases, a delayed copy of each for bottom-plate
-sampling, and one bootstrap doubler a phase. Each phase and its complement come from a pair of
-cross-coupled NOR line drivers, so every complement breaks before its phase makes. The clock bench
-measures every edge at VDD/2 in the whole modulator, with both inputs at 0.8 V and then both at
-0.3 V from 50 Ohm, over the last 8 of 17 cycles (``signoff sim ... clock`` on commit 05c579e,
-extracted first integrator and bootswitch).
+sampling, and one bootstrap doubler a phase. Each complement comes from one inverter after its
+phase. The clock bench measures every edge at VDD/2 in the whole modulator, with both inputs at
+0.8 V and then both at 0.3 V from 50 Ohm, over the last 8 of 17 cycles. The figures come from
+``signoff sim signoff/dumsd2.toml clock --corner CORNER`` on commit 6c9831d (extracted first
+integrator and bootswitch, every other cell a schematic); the goals are the project's own margins.
 
 .. list-table::
    :header-rows: 1
@@ -95,31 +97,38 @@ extracted first integrator and bootswitch).
      - typical
      - slow_cold
      - fast_hot
-   * - break-before-make, least of the four pairs
+   * - break-before-make, least of the four pairs (phase 1d's complement at turn-on)
      - >= 1 ns
-     - 2.32 ns
-     - 3.57 ns
-     - 1.74 ns
+     - -5.20 ns
+     - -8.01 ns
+     - -3.80 ns
    * - bottom-plate margin, gcm1 and gb1 against phase 1d
      - >= 15 ns
-     - 42.0 ns
-     - 62.2 ns
-     - 33.0 ns
+     - 4.68 ns
+     - 2.51 ns
+     - 4.83 ns
    * - non-overlap, gate lines and bootstrapped gates included
      - >= 10 ns
-     - 18.8 ns
-     - 23.3 ns
-     - 15.4 ns
-   * - gate overdrive at the end of the on-phase, least of every switch and gate line
+     - 15.6 ns
+     - 17.1 ns
+     - 12.5 ns
+   * - gate overdrive at the end of the on-phase, least of every switch and gate line (input switch)
      - >= 0.75 VDD
-     - 0.82 VDD
-     - 0.79 VDD
-     - 0.80 VDD
+     - 0.40 VDD
+     - 0.69 VDD
+     - 0.32 VDD
+   * - floating charge lost at turn-on, worst switch
+     - none set
+     - 48 %
+     - 29 %
+     - 58 %
 
-These figures belong to the break-before-make generator of commit 950c26e, which was withdrawn
-because whole-modulator transients stopped with it (design notes). The product keeps the earlier
-generator, whose complements are one inverter after their phases, and the goals stand in
-``signoff/pending``.
+Only the non-overlap goal is met. A phase-1d bootswitch's complement still conducts as its phase
+rises, so the switch drains its own floating capacitor at turn-on, and the gate lines fall only
+2.5 to 4.8 ns before phase 1d. Every row of the specification is met with these edges (Results
+below). A break-before-make generator of commit 950c26e met every clock goal (at least 1.7 ns,
+33 ns, 15.4 ns and 0.79 VDD at every corner) but stopped whole-modulator transients, so it was
+withdrawn (design notes); the goals stand in ``signoff/pending``.
 
 Results
 -------
@@ -434,6 +443,42 @@ decimator passes its self-checking Icarus bench against a direct sinc3 convoluti
 bitstream and runs through the stock ihp-sg13g2 OpenROAD flow, timed at the kit's 1.08 V and
 1.32 V libraries with a 5 % derate (no 0.9 V library ships, so a 100 ns clock period is used as
 the margin for the slower supply).
+
+Peak SNDR and figure of merit
+-----------------------------
+
+The model bench also runs the 200 Hz tone at 0.25 to 0.9 of full scale and prints the highest
+SNDR with its amplitude; OTA1's noise (an estimate from .noise, drawn as white noise a sample) and
+the kT/C noise of Cs1 are in every run. The figure of merit is SNDR + 10 log10(500 Hz / power),
+with the power row's 6.72 uW at typical (CI run of commit 5b13b2b, extracted; the circuit that it
+measured has the same cells as the present one). The SNDR figures come from ``signoff sim
+signoff/dumsd2.toml model --corner CORNER`` on commit 6c9831d (extracted bootswitch and first
+integrator, every other cell a schematic, model run on their block parameters).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - SNDR at -6 dBFS (dB)
+     - 68.86
+     - 68.48
+     - 68.36
+   * - peak SNDR (dB), at amplitude (dBFS)
+     - 71.33 at -1.94
+     - 70.04 at -3.10
+     - 70.97 at -3.10
+   * - figure of merit with the peak SNDR and 6.72 uW (dB)
+     - 150.0
+     - 148.8
+     - 149.7
+
+The power is measured at typical and 1.0 V only, so the slow_cold and fast_hot figures of merit
+use the typical power. With OTA1 at its lowest gain of the common-mode deck (19.8 dB at an input
+common mode of 0.30 V, slow_cold), the model gives 68.15 dB at -6 dBFS (``make commonmode`` at
+commit 411ec39, ``doc/commonmode.rst``).
 
 Open items
 ----------

@@ -136,9 +136,9 @@ The bench then runs the same tone, seed and cycle count at amplitudes of 0.25, 0
 it used as ``ota_noise_sample_uv`` (a sample) and ``ota_noise_inband_uv`` (in band), and both
 ``sndr_db`` and the peak include it.
 
-Each figure below comes from ``signoff sim signoff/dumsd2.toml model --corner CORNER``, with the
-bootswitch and the first integrator extracted from their layouts (drawn by ``make layout``),
-every other cell as a schematic, and the model run on their block parameters.
+Each figure below comes from ``signoff sim signoff/dumsd2.toml model --corner CORNER`` on commit
+6c9831d, with the bootswitch and the first integrator extracted from their layouts, every other
+cell as a schematic, and the model run on their block parameters. The noise figures are estimates from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +148,9 @@ every other cell as a schematic, and the model run on their block parameters.
      - slow_cold
      - fast_hot
    * - OTA1, OTA2 DC gain (dB)
-     - 49.98, 50.20
-     - 48.02, 48.88
-     - 50.86, 50.63
+     - 49.23, 50.20
+     - 47.96, 48.89
+     - 49.62, 50.63
    * - Cs1 (pF), sigma_ktc (uV)
      - 0.999, 128.8
      - 1.098, 117.2
@@ -164,29 +164,29 @@ every other cell as a schematic, and the model run on their block parameters.
      - 0.160, 0.635
      - 0.253, 1.065
    * - sigma_ota (uV), OTA1 noise in band (uV), estimates from .noise
-     - 134.7, 16.8
-     - 130.4, 16.3
-     - 145.3, 18.2
+     - 222.5, 27.8
+     - 215.6, 26.9
+     - 238.7, 29.8
    * - leakage p1, p2
-     - 0.99921, 0.99770
+     - 0.99914, 0.99770
      - 0.99901, 0.99733
-     - 0.99929, 0.99781
+     - 0.99918, 0.99781
    * - gain error g1, g2
-     - 0.99541, 0.99203
-     - 0.99443, 0.99149
-     - 0.99571, 0.99179
+     - 0.99499, 0.99203
+     - 0.99439, 0.99150
+     - 0.99506, 0.99179
    * - sndr_db (limit 56, stretch 62)
-     - 69.66
-     - 69.52
-     - 69.43
+     - 68.86
+     - 68.48
+     - 68.36
    * - peak_sndr_db at peak_amplitude_dbfs
-     - 70.89 at -4.44
-     - 71.04 at -1.94
-     - 70.51 at -3.10
+     - 71.33 at -1.94
+     - 70.04 at -3.10
+     - 70.97 at -3.10
    * - CPU time of the bench (s)
-     - 127
-     - 125
-     - 132
+     - 108
+     - 117
+     - 113
 
 The ota bench's clocked settling run takes most of the CPU time.
 
@@ -267,9 +267,9 @@ window, so the gain printed there is slightly higher than at the settled level.
 
 ``make commonmode`` (``sweeps/commonmode.toml``) runs the model bench with OTA1 at its lowest
 gain of the common-mode deck of the same corner in place of the ota bench's gain, and holds its
-``sndr_db`` to the specification's 56 dB. It has not been run on the present OTA1. The figures
-below were taken with the noise-sized OTA1 of commit 2dfee76, which was withdrawn (design notes),
-by ``signoff sim sweeps/commonmode.toml model --corner CORNER``:
+``sndr_db`` to the specification's 56 dB. ``make commonmode`` on commit 411ec39 (OTA1 at its
+first-cut sizes, extracted integrator1 and bootswitch) wrote ``doc/commonmode.rst``; its model
+figures are:
 
 .. list-table::
    :header-rows: 1
@@ -279,21 +279,26 @@ by ``signoff sim sweeps/commonmode.toml model --corner CORNER``:
      - slow_cold
      - fast_hot
    * - lowest OTA1 gain (dB), at input common mode (V)
-     - 40.59 at 0.30
-     - none (no gain at 0.30 V)
-     - 50.33 at 0.30
+     - 47.40 at 0.30
+     - 19.84 at 0.30
+     - 49.36 at 0.30
    * - sndr_db
-     - 69.39
-     - not measured (the bench stops without a gain at 0.30 V)
-     - 70.16
+     - 68.96
+     - 68.15
+     - 69.14
    * - peak_sndr_db at peak_amplitude_dbfs
-     - 71.05 at -1.94
-     - not measured
-     - 70.39 at -4.44
+     - 70.12 at -1.94
+     - 71.78 at -1.94
+     - 70.33 at -1.94
    * - CPU time of the bench (s)
-     - 451
-     - 450
-     - 429
+     - 432
+     - 423
+     - 432
+
+The model's SNDR holds the specification's 56 dB with OTA1's gain of 19.8 dB at slow_cold, since
+an integrator leakage of that size stays far below the loop's in-band shaping at an OSR of 500.
+The sweep's own gain row (40 dB) is missed at slow_cold, as the ``ota1_gain_cm300`` row of the
+integrator1 configuration is; both stand in ``signoff/pending``.
 
 Planted fault
 -------------
