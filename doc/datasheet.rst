@@ -133,10 +133,13 @@ withdrawn (design notes); the goals stand in ``signoff/pending``.
 Results
 -------
 
-Figures come from the CI run of commit 5b13b2b (``.ci/run`` in a fresh clone with an empty HOME,
-``signoff run`` of each configuration in ``signoff/``; all three gave SIGNOFF PASS). "Extracted"
-means the drawn first integrator and bootstrapped switch are simulated from their extracted
-netlists beside the schematics of the other blocks.
+Figures come from the CI run of commit 63d4d62 (``.ci/run`` in a fresh clone with an empty HOME,
+``signoff run`` of each configuration in ``signoff/``). Every specification row of the modulator
+was met there. bootswitch gave SIGNOFF PASS, integrator1 SIGNOFF OPEN (the two slow_cold
+common-mode gain rows, in ``signoff/pending``) and dumsd2 SIGNOFF FAIL, on its fault check alone:
+the model run of the planted OTA-tail fault stopped at typical and gave no figure (design notes).
+"Extracted" means the drawn first integrator and bootstrapped switch are simulated from their
+extracted netlists beside the schematics of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -147,33 +150,33 @@ netlists beside the schematics of the other blocks.
      - where
      - netlist
      - status
-   * - sndr (model, 200 Hz at -6 dBFS)
+   * - sndr (model with OTA1 noise, 200 Hz at -6 dBFS)
      - >= 56 dB
-     - 69.2 dB (69.2 to 69.9)
-     - typical
+     - 68.4 dB (68.4 to 68.9)
+     - fast_hot
      - model with block parameters
      - met
    * - sndr_stretch
      - >= 62 dB
-     - 69.2 dB
-     - typical
+     - 68.4 dB
+     - fast_hot
      - model
      - met (stretch)
    * - density_error at +-0.4 FS
      - <= 0.02 FS
-     - 0.0094 FS (0.0016 to 0.0094)
-     - slow_cold, +0.4
+     - 0.0063 FS (0.0016 to 0.0063)
+     - typical, +0.4
      - extracted
      - met
    * - model_agreement at +-0.4 FS
      - <= 0.02 FS
      - 0.0078 FS
-     - typical, -0.4
+     - slow_cold, +0.4
      - model against extracted
      - met
    * - function_typical: sine amplitude error
      - <= 0.02 FS
-     - 0.0020 FS
+     - 0.0018 FS
      - typical
      - extracted
      - met
@@ -185,8 +188,8 @@ netlists beside the schematics of the other blocks.
      - met
    * - psrr, 8 samples a corner
      - >= 50 dB
-     - 50.6 dB (24 samples, 50.6 to 70.2)
-     - fast_hot, sample 3
+     - 53.1 dB (24 samples, 53.1 to 72.7)
+     - slow_cold, sample 5
      - extracted
      - met
    * - ota_gain
@@ -221,7 +224,7 @@ netlists beside the schematics of the other blocks.
      - met
    * - power
      - <= 30 uW
-     - 6.72 uW
+     - 6.73 uW
      - typical
      - extracted
      - met
@@ -261,6 +264,18 @@ netlists beside the schematics of the other blocks.
      - slow_cold
      - extracted
      - met, DRC and LVS clean
+   * - integrator1: ota1_gain_cm300, cm320, cm550, cm780, cm800
+     - >= 40 dB
+     - 19.8 dB at 0.30 V, 32.8 dB at 0.32 V; 48.4 dB or more at 0.55 to 0.80 V
+     - slow_cold
+     - extracted
+     - missed at 0.30 and 0.32 V (``signoff/pending``), met at typical and fast_hot
+   * - integrator1: charge_offset_cm300 to cm800
+     - <= 0.02 FS
+     - 0.017 FS at 0.30 V
+     - slow_cold
+     - extracted
+     - met
    * - bootswitch: switch_ron
      - <= 20 kOhm
      - 7.43 kOhm
@@ -268,7 +283,9 @@ netlists beside the schematics of the other blocks.
      - extracted
      - met, DRC and LVS clean
 
-The whole of CI took 45 minutes of wall time and 327 CPU-minutes on 8 cores.
+In that run the planted OTA-tail fault gave no sndr figure at typical, so its fault check
+failed; the other planted faults were caught. The run took 63 minutes of wall time and 451
+CPU-minutes on 8 cores.
 
 .. image:: density_vs_input.png
    :alt: bitstream density against DC input at three corners
@@ -396,8 +413,8 @@ Cs1 samples the input against VCM, so OTA1's summing nodes settle near 1.10 V le
 common mode. The commonmode bench of the first integrator (``signoff/integrator1.toml``,
 extracted integrator1, clocked by the clock generator and the gate lines, loaded by the second
 integrator's input network, 10 mV differential input) measures OTA1's gain and the charge offset
-at five input common modes. The figures below come from ``signoff sim signoff/integrator1.toml
-commonmode`` at each corner on the present circuit.
+at five input common modes. The figures below come from the commonmode bench of the CI run of
+commit 63d4d62 at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -450,10 +467,10 @@ Peak SNDR and figure of merit
 The model bench also runs the 200 Hz tone at 0.25 to 0.9 of full scale and prints the highest
 SNDR with its amplitude; OTA1's noise (an estimate from .noise, drawn as white noise a sample) and
 the kT/C noise of Cs1 are in every run. The figure of merit is SNDR + 10 log10(500 Hz / power),
-with the power row's 6.72 uW at typical (CI run of commit 5b13b2b, extracted; the circuit that it
-measured has the same cells as the present one). The SNDR figures come from ``signoff sim
-signoff/dumsd2.toml model --corner CORNER`` on commit 6c9831d (extracted bootswitch and first
-integrator, every other cell a schematic, model run on their block parameters).
+with the power row's 6.73 uW at typical. The figures come from the model bench and the power
+bench of the CI run of commit 63d4d62 (extracted bootswitch and first integrator, every other
+cell a schematic, model run on their block parameters); ``signoff sim`` of the model bench on
+commit 6c9831d, the same circuit, gave the same SNDR figures.
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +487,7 @@ integrator, every other cell a schematic, model run on their block parameters).
      - 71.33 at -1.94
      - 70.04 at -3.10
      - 70.97 at -3.10
-   * - figure of merit with the peak SNDR and 6.72 uW (dB)
+   * - figure of merit with the peak SNDR and 6.73 uW (dB)
      - 150.0
      - 148.8
      - 149.7

@@ -433,6 +433,17 @@ Loop bench settle run with the OTA tails cut off
    7,412, and the ota bench gives 47.8 to 49.5 dB and 71.8 to 74.7 degrees over the three corners
    (``signoff sim``, schematic).
 
+Loop bench settle run with OTA1's tail gate on vdd
+   Once the planted tail fault moved to OTA1 alone (OTA1 is its own cell), its typical settle run
+   stopped again in the CI run of commit 63d4d62, 2.1 us after the first clock edge ('Timestep too
+   small', node vdd), so the fault check got no sndr figure at typical and CI failed; the three
+   specification checks of the unpatched circuit passed. The same deck, rerun alone, stopped at
+   the same instant with abstol 0.1 pA and with method gear, and ran to its end with abstol
+   0.01 pA and with rshunt 1e12 (a 1 TOhm shunt from every node, 1 pA at 1 V against OTA1's
+   1.5 uA tail). The loop bench now runs the settle deck once more with rshunt 1e12 when, and only
+   when, ngspice stops it with 'Timestep too small', and says so in its log; a run that does not
+   stop keeps the plain deck's figures, and a second stop fails the bench.
+
 Open-integrator start that differed between the two psrr runs
    One typical sample gave 21.4 dB: its first integration with the ripple on the supply ramp
    differed from that of the clean run, so v1 stood 65 mV apart in the two runs and drifted

@@ -294,3 +294,14 @@ budget, which is missed: psrr 148 CPU-minutes for 24 samples (6.2 a sample again
 111 for 6 runs (the model half's block runs are not in that figure), sine 36 for its two finished
 runs and the stalled one, start-up 6, stress 6, ota and cmfb 3 each. The ota and cmfb clocked
 transients (17 cycles) take about 1 CPU-minute each, and the ac steps seconds.
+
+The CI run of commit 63d4d62 (``.ci/run`` in a fresh clone, ``python/costtable.py`` over its
+``build/signoff/dumsd2``) made 74 transients of 395 CPU-minutes in all, against the 240 of the
+budget, which is missed: psrr 179 CPU-minutes for 48 transients (24 samples, 7.5 a sample against
+3), density 125 for 6 runs, sine 62 for three finished 288-cycle runs, the clock bench of phase
+timing 8 for 6 runs, start-up 7, stress 7, ota and cmfb 4 each. The whole CI run took 451
+CPU-minutes and 63 minutes of wall time on 8 cores, against 305 CPU-minutes and 42 minutes in the
+CI run of commit 1314e8a. The runs added since are the clock bench, the model bench's noise
+estimate and six amplitude runs, and the common-mode bench of the first integrator (about 4.5
+CPU-minutes a corner). The rest of the growth, in psrr, density and sine, was not traced: both
+runs shared 8 cores among all their benches, and the circuit of those benches is the same.

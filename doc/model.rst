@@ -344,6 +344,14 @@ unity-gain frequency.
      - 101
      - 107
 
+With the present OTA1 (first-cut sizes), the CI run of commit 63d4d62 got no figure of the
+faulted copy at typical: the loop bench's settle run stopped ('Timestep too small', node vdd).
+The loop bench now reruns a stopped settle run once with rshunt 1e12 (design notes). With that
+change, ``signoff sim signoff/dumsd2.toml model --corner typical`` on the patched copy ran the
+settle deck twice and gave OTA1 -8.15 dB, OTA2 50.52 dB, leakage p1 0.865, gain error g1 0.212
+and sndr_db 48.31 (limit 56), in 124 s of CPU time; slow_cold and fast_hot were not rerun with
+the present OTA1 outside CI.
+
 Running the model
 -----------------
 

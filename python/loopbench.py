@@ -141,6 +141,32 @@ def network(vdd, vrefp, vrefn, supply, clock, holds):
     return levels + text + "\n".join(holds)
 
 
+def settle_control(saved, name, options):
+    return [f"save {saved}", f"option {options}", f"tran 0.2u {STOP:.6g} 0 0.2u uic", "set filetype=binary", f"write {name}.raw {saved}", "rusage all"]
+
+
+def settle_run(folder, body, saved):
+    """The settling transient; run once more with a 1 TOhm shunt on every node if ngspice stops.
+
+    With OTA1's tail gate on vdd (the planted tail fault), the run stopped 2.1 us after the first
+    clock edge at typical ('Timestep too small' at node vdd); with a 1 TOhm shunt, which carries
+    1 pA at 1 V, six orders below OTA1's 1.5 uA tail current, the same deck ran to its end. A run
+    that does not stop is never rerun, so its figures are those of the plain deck.
+    Returns the name of the run whose raw file holds the waves.
+    """
+    title = "dumsd2 loop-gain settling run"
+    try:
+        benchdeck.simulate(folder, "settle", benchdeck.deck(title, body, settle_control(saved, "settle", "abstol=1e-13")))
+        return "settle"
+    except SystemExit as stop:
+        if "Timestep too small" not in str(stop):
+            raise
+        print(f"loopbench: {stop}")
+        print("loopbench: settling run again with rshunt = 1e12 (1 TOhm from every node to ground)")
+    benchdeck.simulate(folder, "settle_rshunt", benchdeck.deck(title, body, settle_control(saved, "settle_rshunt", "abstol=1e-13 rshunt=1e12")))
+    return "settle_rshunt"
+
+
 def settle(folder, vdd, vrefp, vrefn):
     """Clocked transient of the whole loop; the held nodes at the end of each phase."""
     nodes = ALWAYS_HELD + PHASE_HELD["phi1"] + PHASE_HELD["phi2"]
@@ -150,9 +176,8 @@ def settle(folder, vdd, vrefp, vrefn):
     # abstol 0.1 pA: with the default 1 pA, a loop whose OTA tails are cut off stopped at the first
     # clock edge ('Timestep too small' at node vdd); on the landed circuit at typical it changes the
     # accepted points by under 0.1 % (7,406 against 7,412).
-    control = [f"save {saved}", "option abstol=1e-13", f"tran 0.2u {STOP:.6g} 0 0.2u uic", "set filetype=binary", f"write settle.raw {saved}", "rusage all"]
-    benchdeck.simulate(folder, "settle", benchdeck.deck("dumsd2 loop-gain settling run", body, control))
-    waves = benchdeck.vectors(folder / "settle.raw", prefix="")
+    name = settle_run(folder, body, saved)
+    waves = benchdeck.vectors(folder / f"{name}.raw", prefix="")
     if waves["time"][-1] < STOP * 0.999:
         raise SystemExit(f"loopbench: the settling run stopped at {waves['time'][-1]:.4g} s")
     sampled, commons = {}, {}

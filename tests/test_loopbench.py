@@ -54,3 +54,47 @@ def test_cmfb_holds_servo_their_own_integrator():
     assert lines[0] == "xhold0 cmfb1 v1p v1n cmhold value=0.31 target=0.5 r=1"
     assert lines[1] == "xhold1 cmfb2 v2p v2n cmhold value=0.29 target=0.49 r=1"
     assert lines[2] == "xhold2 xn1 hold value=0.55 r=1"
+
+
+def fake_ngspice(monkeypatch, outcomes):
+    """benchdeck.simulate replaced by a list of outcomes: None runs, a string stops with it."""
+    runs = []
+
+    def simulate(folder, name, text):
+        runs.append((name, text))
+        outcome = outcomes[len(runs) - 1]
+        if outcome is not None:
+            raise SystemExit(f"benchdeck: ngspice failed in {name}: {outcome}")
+        return ""
+
+    monkeypatch.setattr(loopbench.benchdeck, "simulate", simulate)
+    monkeypatch.setattr(loopbench.benchdeck, "deck", lambda title, body, control: "\n".join(control))
+    return runs
+
+
+def test_settle_run_that_ends_is_not_rerun(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, [None])
+    assert loopbench.settle_run(tmp_path, "body", "v1p") == "settle"
+    assert [name for name, _ in runs] == ["settle"]
+    assert "rshunt" not in runs[0][1]
+
+
+def test_settle_run_stopped_by_the_timestep_is_run_once_with_a_shunt(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 1.7e-05", None])
+    assert loopbench.settle_run(tmp_path, "body", "v1p") == "settle_rshunt"
+    assert [name for name, _ in runs] == ["settle", "settle_rshunt"]
+    assert "option abstol=1e-13 rshunt=1e12" in runs[1][1]
+    assert "write settle_rshunt.raw v1p" in runs[1][1]
+
+
+def test_settle_run_that_stops_twice_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, ["Timestep too small", "Timestep too small"])
+    with pytest.raises(SystemExit, match="settle_rshunt"):
+        loopbench.settle_run(tmp_path, "body", "v1p")
+
+
+def test_settle_run_with_another_error_is_not_rerun(tmp_path, monkeypatch):
+    runs = fake_ngspice(monkeypatch, ["Error: no such model"])
+    with pytest.raises(SystemExit, match="no such model"):
+        loopbench.settle_run(tmp_path, "body", "v1p")
+    assert len(runs) == 1

@@ -28,37 +28,44 @@ Full scale is a bitstream density of +-1, which is +-0.5 V differential between 
 
 ## Results
 
-Figures come from the CI run of commit 5b13b2b (`.ci/run` in a fresh clone with an empty HOME,
-`signoff run` of each configuration in `signoff/`; all three gave SIGNOFF PASS). "Extracted" means
-the drawn first integrator and bootstrapped switch are simulated from their extracted netlists
-beside the schematics of the other blocks.
+Figures come from the CI run of commit 63d4d62 (`.ci/run` in a fresh clone with an empty HOME,
+`signoff run` of each configuration in `signoff/`). Every specification row of the modulator was
+met there. bootswitch gave SIGNOFF PASS, integrator1 SIGNOFF OPEN (the two slow_cold common-mode
+gain rows below, in `signoff/pending`) and dumsd2 SIGNOFF FAIL, on its fault check alone: the
+model run of the planted OTA-tail fault stopped at typical and gave no figure. The loop bench now
+reruns such a stopped run once with a 1 TOhm shunt on every node (design notes). "Extracted"
+means the drawn first integrator and bootstrapped switch are simulated from their extracted
+netlists beside the schematics of the other blocks.
 
 | row | limit | worst figure | where | netlist | status |
 |---|---|---|---|---|---|
-| sndr (model, 200 Hz at -6 dBFS) | >= 56 dB | 69.2 dB (69.2 to 69.9) | typical | model with block parameters | met |
-| sndr_stretch | >= 62 dB | 69.2 dB | typical | model | met (stretch) |
-| density_error at +-0.4 FS | <= 0.02 FS | 0.0094 FS (0.0016 to 0.0094) | slow_cold, +0.4 | extracted | met |
-| model_agreement at +-0.4 FS | <= 0.02 FS | 0.0078 FS | typical, -0.4 | model against extracted | met |
-| function_typical: sine amplitude error | <= 0.02 FS | 0.0020 FS | typical | extracted | met |
+| sndr (model with OTA1 noise, 200 Hz at -6 dBFS) | >= 56 dB | 68.4 dB (68.4 to 68.9) | fast_hot | model with block parameters | met |
+| sndr_stretch | >= 62 dB | 68.4 dB | fast_hot | model | met (stretch) |
+| density_error at +-0.4 FS | <= 0.02 FS | 0.0063 FS (0.0016 to 0.0063) | typical, +0.4 | extracted | met |
+| model_agreement at +-0.4 FS | <= 0.02 FS | 0.0078 FS | slow_cold, +0.4 | model against extracted | met |
+| function_typical: sine amplitude error | <= 0.02 FS | 0.0018 FS | typical | extracted | met |
 | function_corners: sine amplitude error | <= 0.02 FS | 0.0025 FS | fast_hot | extracted | met |
-| psrr, 8 samples a corner | >= 50 dB | 50.6 dB (24 samples, 50.6 to 70.2) | fast_hot, sample 3 | extracted | met |
+| psrr, 8 samples a corner | >= 50 dB | 53.1 dB (24 samples, 53.1 to 72.7) | slow_cold, sample 5 | extracted | met |
 | ota_gain | >= 40 dB | 47.8 dB | slow_cold | schematic, wiring from the extraction | met |
 | ota_phase_margin, worst of four loops | >= 60 deg | 71.8 deg | fast_hot | same | met |
 | cmfb_phase_margin | >= 45 deg | 84.9 deg | fast_hot | same | met |
 | switch_ron, 0.3 to 0.8 V | <= 20 kOhm | 7.43 kOhm (92 % variation) | slow_cold | extracted bootswitch | met |
 | device_stress, +-0.8 FS from 50 Ohm | <= 1.3 V | 1.260 V | fast_hot | extracted | met |
-| power | <= 30 uW | 6.72 uW | typical | extracted | met |
+| power | <= 30 uW | 6.73 uW | typical | extracted | met |
 | startup | <= 200 us | 56.4 us | typical | extracted | met |
 | comparator_offset, 3 sigma of 8 samples (stretch) | <= 20 mV | 14.6 mV | typical | schematic | met (stretch) |
 | input_noise, an estimate from .noise and kT/C (stretch) | <= 30 uV | 34.9 uV (30.7 to 34.9) | fast_hot | schematic | missed (stretch) |
 | decimator_bench, decimator_reset | 0 failures, 0 unknown | 0, 0 | Icarus | logic | met |
 | decimator_route, setup, hold (5 % derate) | 0, >= 0 ns, >= 0 ns | 0, 73.1 ns, 0.167 ns | slow and fast libraries | logic | met |
 | integrator1: charge_offset | <= 0.02 FS | 0.0005 FS | slow_cold | extracted | met, DRC and LVS clean |
+| integrator1: ota1_gain_cm300, cm320, cm550, cm780, cm800 | >= 40 dB | 19.8 dB at 0.30 V, 32.8 dB at 0.32 V; 48.4 dB or more at 0.55 to 0.80 V | slow_cold | extracted | missed at 0.30 and 0.32 V (signoff/pending), met at typical and fast_hot |
+| integrator1: charge_offset_cm300 to cm800 | <= 0.02 FS | 0.017 FS at 0.30 V | slow_cold | extracted | met |
 | bootswitch: switch_ron | <= 20 kOhm | 7.43 kOhm | slow_cold | extracted | met, DRC and LVS clean |
 
 The planted faults (bootswitch capacitor to vss, OTA tail gate on vdd, comb delay shortened, a
-common-centroid unit on the wrong plate) are each caught by the row named in their entries.
-The whole of CI took 45 minutes of wall time and 327 CPU-minutes on 8 cores.
+common-centroid unit on the wrong plate) are each caught by the row named in their entries, except
+that in the run above the OTA-tail fault gave no sndr figure at typical, so its check failed.
+That CI run took 63 minutes of wall time and 451 CPU-minutes on 8 cores.
 
 ## Using it
 
