@@ -98,32 +98,38 @@ Break-before-make generator withdrawn
    commit 950c26e; its stalls are traced in the next note.
 
 Stalls of the break-before-make generator at the rise of phase 1d
-   Each stop of the generator of commit 950c26e came 40 to 55 ns after a rising clock edge, as
-   phase 1d passed about 0.5 V and the bootswitches that it clocks started together: the psrr runs
-   of fast_hot sample 6 (at 703 and 328 us), typical sample 6 (1,109 us) and typical sample 7
-   (203 us), and the whole-modulator sine run at fast_hot (2,719 us), each rerun alone with
-   ``signoff sim`` (extracted first integrator and bootswitch). In the saved record of the
-   fast_hot sample 6 and sine runs, the reset and pass-gate nodes of those switches had just
-   begun to fall when the run stopped; ngspice names node vdd. The stop is an accident of the
-   Newton iteration at that edge and not a state of the circuit: the same run passed that edge
-   with trtol 19 in place of 20. Each change was therefore judged by how many of the eight clean
-   fast_hot psrr runs of 72 cycles stopped, with the change edited into the extracted netlists
-   (the eight typical runs were also run for the first three): the reset inverter's NMOS at
-   L = 0.5 um, 3 stopped (typical 0 of 8); at W = 0.3 um, 5 stopped (typical 0 of 8); the reset
-   on the complement as at commit 96d60cc, 1 stopped (typical 0 of 8); the boost2 doubler
-   clocked by phase 1 alone, 1 stopped; the phase-1d line driver at half width, 2 of 8; a 1 TOhm
-   shunt on every node, 3 stopped; the gate pull-down on the local inverse, 3 stopped, two of them
-   42 to 44 ns after a falling clock edge, at the start of phase 2; itl4 = 100, 1 of 8; the plain generator, 1 of 8 (typical 1 of 8).
-   Where fewer than eight are given, the rest were stopped unfinished once the count was clear.
-   With the pass device at L = 0.26 um in place of 0.13 um none of the eight stopped: with
-   break-before-make complements nothing opposes the pass device when it lifts the switch's gate,
-   and at twice the length it drives that gate with about half the current. That generator and
-   switch, redrawn (bootswitch and integrator1 DRC and LVS clean, ``signoff run`` of both
-   configurations), then went through ``signoff run signoff/dumsd2.toml``; its density run at
-   fast_hot and -0.4 of full scale stopped 40 ns after the 82nd rising clock edge (1,281 us), again
-   at the rise of phase 1d, and the run was ended there. The generator of commit 087d813 stays in
-   the product. What runs away at that edge is still not known: ngspice reports only node vdd, and
-   the saved records end at the last accepted point.
+   The generator of commit 950c26e was rerun with ``signoff sim`` (extracted first integrator and
+   bootswitch): psrr at the three corners, whose clean runs all ended and of whose ripple runs
+   some were stopped unfinished, and sine at fast_hot. Every stop seen came 40 to 55 ns after a
+   rising clock edge, as phase 1d passed about 0.5 V and the bootswitches that it clocks started
+   together: psrr fast_hot sample 6 (703 and 328 us), typical sample 6 (1,109 us) and typical
+   sample 7 (203 us), and sine at fast_hot (2,719 us). In the saved records of the fast_hot
+   sample 6 and sine runs, the reset and pass-gate nodes of those switches had just begun to fall
+   at the last accepted point; ngspice names node vdd, and what runs away is not known. The same
+   sample 6 run passed that edge with trtol 19 in place of 20, so a stop moves with small changes
+   of the time points, and each change below was judged by how many of the eight clean fast_hot
+   psrr runs (72 cycles) stopped, edited into the extracted netlists; runs not counted were
+   stopped unfinished once the count was clear:
+
+   - the generator as built: 1 of 8 (typical 1 of 8)
+   - the reset inverter's NMOS at L = 0.5 um: 3 stopped (typical 0 of 8)
+   - that NMOS at W = 0.3 um: 5 stopped (typical 0 of 8)
+   - the reset on the complement, as at commit 96d60cc: 1 stopped (typical 0 of 8)
+   - the boost2 doubler clocked by phase 1 alone: 1 stopped
+   - the phase-1d line driver at half width: 2 of 8
+   - a 1 TOhm shunt on every node: 3 stopped
+   - the gate pull-down on the local inverse: 3 stopped, two of them 42 to 44 ns after a falling
+     clock edge
+   - itl4 = 100: 1 of 8
+   - the pass device at L = 0.26 um in place of 0.13 um: 0 of 8
+
+   With break-before-make complements nothing opposes the pass device as it lifts the switch's
+   gate; at twice the length it gives about half the current (estimate). That generator and
+   switch were redrawn (``signoff run`` of the bootswitch and integrator1 configurations: DRC and
+   LVS clean) and run through ``signoff run signoff/dumsd2.toml``, whose density run at fast_hot
+   and -0.4 of full scale stopped 40 ns after the 82nd rising clock edge (1,281 us), again at the
+   rise of phase 1d; the run was ended there. The generator of commit 087d813 stays in the
+   product.
 
 Power-up stall at fast_hot and 0.9 V
    The whole modulator at fast_hot with VDD at 0.9 V and +0.4 of full scale stopped 6.36 us into

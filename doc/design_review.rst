@@ -151,9 +151,9 @@ extracted layouts.
      - Built and withdrawn: a generator of cross-coupled NOR line pairs gave at least 1.74 ns of
        break-before-make and 0.79 VDD of overdrive (clock bench on commit 05c579e, extracted first
        integrator and bootswitch), but whole-modulator transients stopped with it in the CI run of
-       commit 950c26e, each at the rise of phase 1d. A pass device at twice the length stopped none
-       of eight fast_hot psrr runs but stopped a density run of the whole modulator at fast_hot
-       (design notes). The product keeps the earlier generator (-3.8 to -8.0 ns, 0.32 to 0.69 VDD),
+       commit 950c26e; every stop of its reruns came at the rise of phase 1d. A pass device at twice
+       the length stopped none of eight fast_hot psrr runs, but a density run of the whole modulator
+       at fast_hot stopped with it (design notes). The product keeps the earlier generator (-3.8 to -8.0 ns, 0.32 to 0.69 VDD),
        and the goals stand in ``signoff/pending``.
      - clock bench at every corner, goals on ``break_before_make`` (1 ns) and
        ``switch_overdrive`` (0.75 VDD) in ``signoff/dumsd2.toml``
