@@ -29,7 +29,9 @@ Pins
      - references of 0.8 V and 0.3 V, decoupled on chip by 10 pF each
    * - CLK
      - input
-     - 64 kHz clock, 0 V to VDD; hold it low until VDD has settled
+     - 64 kHz clock, 0 V to VDD, with rise and fall times of 5 ns or more, as every bench drives it
+       (50 Ohm, 5 ns edges). Driven straight from a kit buffer, the clock generator's input devices
+       fail the 1.3 V stress limit at fast_hot. Hold CLK low until VDD has settled.
    * - DOUT
      - output
      - bitstream, 1 when the input is positive, valid while CLK is low
@@ -69,15 +71,20 @@ Operating conditions
      - 70 C
      - bcs
 
-The clock must start after the supply has settled. Every bench starts it one clock period after
-the start of a 10 us supply ramp. ``make powerup`` (clock from the start of 10 us and 1 ms ramps, schematic
+The clock must start after the supply has settled. Every bench holds CLK low through 50 Ohm for
+one clock period from the start of a 10 us supply ramp, with its inputs present from the start.
+``make powerup`` (clock from the start of 10 us and 1 ms ramps, schematic
 cells, run at commit 1314e8a, whose circuit this is) stopped 9 of its 28 runs during the ramp
 ('Timestep too small' in ngspice), at slow_cold, at slow_mos_fast_passives, at fast_hot_0v9 and
 on the 1 ms ramp at typical; ``doc/powerup.rst`` lists the misses. The record of one stopped run
 shows ph1_b held low through the clock generator's power-up latch path (design notes, DR17 of the
 design review); what moves at the stop was not traced, and the path is not mended.
 An SoC simulation that powers this netlist up with its clock already running may stop the same
-way: start the clock after the supply has settled.
+way. Holding CLK low is not enough. With CLK held low by a kit buffer on the ramping supply and
+the inputs present from the start of a 10 us ramp, runs at fast_hot also stopped during the ramp
+('Timestep too small', node vdd). Rerun with the inputs ramped with the supply, 8 of the 9
+stopped runs finished (whole-modulator runs of commit ba28300, with every cell a schematic and
+with the extracted first integrator and bootswitch).
 
 Clock timing
 ------------
@@ -216,7 +223,8 @@ extracted netlists beside the schematics of the other blocks.
      - slow_cold
      - extracted bootswitch
      - met
-   * - device_stress, +-0.8 FS from 50 Ohm
+   * - device_stress, inputs at +-0.8 FS from 50 Ohm, CLK from 50 Ohm with 5 ns edges, gate-bulk
+       counted while gate-source is below 0.1 V (NMOS) or above -0.1 V (PMOS)
      - <= 1.3 V
      - 1.260 V
      - fast_hot

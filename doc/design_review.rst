@@ -5,8 +5,8 @@ The architecture of dumsd2 was reviewed before any circuit was drawn, by working
 through it at the worst corner. The table keeps each case that held, its severity, the fix and the
 test or run that covers it. A second set of cases (R1 to R3) came from a later reading of the
 architecture and the requirements, a third (DR11 to DR14) from the review of the first
-whole-modulator runs, and a fourth (DR15 to DR18, DR20 and DR22) from the review of the built
-specification. DR19 and DR21 concern the chopper and the third-order loop, and come with those
+whole-modulator runs, and a fourth (DR15 to DR18, DR20, DR22 and DR29) from the review of the
+built specification. DR19 and DR21 concern the chopper and the third-order loop, and come with those
 parts. Each figure says whether it comes from the schematic or from the
 extracted layouts.
 
@@ -221,6 +221,12 @@ extracted layouts.
      - ``make powerup`` runs a 1 ms ramp followed by 80 cycles at zero input at every corner and
        crossing, and prints the VDD at which each node of the generator is first defined.
      - ``make powerup`` (``doc/powerup.rst``)
+   * - DR29
+     - medium
+     - CLK edge. Driven straight from a kit buffer, CLK couples through the clock generator's input
+       gates and overstresses them at fast_hot.
+     - The datasheet requires edges of 5 ns or more.
+     - stress bench (50 Ohm, 5 ns edges)
 
 Cost of the whole-modulator run
 -------------------------------

@@ -50,7 +50,7 @@ netlists beside the schematics of the other blocks.
 | ota_phase_margin, worst of four loops | >= 60 deg | 71.8 deg | fast_hot | same | met |
 | cmfb_phase_margin | >= 45 deg | 84.9 deg | fast_hot | same | met |
 | switch_ron, 0.3 to 0.8 V | <= 20 kOhm | 7.43 kOhm (92 % variation) | slow_cold | extracted bootswitch | met |
-| device_stress, +-0.8 FS from 50 Ohm | <= 1.3 V | 1.260 V | fast_hot | extracted | met |
+| device_stress, inputs at +-0.8 FS from 50 Ohm, CLK from 50 Ohm with 5 ns edges, gate-bulk counted while gate-source is below 0.1 V (NMOS) or above -0.1 V (PMOS) | <= 1.3 V | 1.260 V | fast_hot | extracted | met |
 | power | <= 30 uW | 6.73 uW | typical | extracted | met |
 | startup | <= 200 us | 56.4 us | typical | extracted | met |
 | comparator_offset, 3 sigma of 8 samples (stretch) | <= 20 mV | 14.6 mV | typical | schematic | met (stretch) |
